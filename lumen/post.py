@@ -1,0 +1,209 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lumen import MeasureError
+from lumen.data import increasing_scale, read_scalars, read_wrdata
+from lumen.netlist import find_devices
+from lumen.raw import read_raw
+from lumen.rf import (BOLTZMANN, R0, T0, at_frequency, available_gain, band_max_db, band_min_mu, db10, db20,
+                      noise_factor)
+from lumen.tran import coherent_amplitude, conversion_gain_db, window_average
+
+RF_CENTRE = 82e9
+BAND = (78e9, 88e9)
+WIDE_BAND = (75e9, 92e9)
+STABILITY_BAND = (1e9, 200e9)
+OFFSET_LIMIT_MV = 20.0
+
+
+# COMMON READS
+
+def real_column(data, name):
+    column = data.column(name)
+    if np.iscomplexobj(column):
+        raise MeasureError(f"{data.path}: '{name}' is complex, a real vector was expected")
+    return column
+
+
+def sparameters(path):
+    data = read_wrdata(path)
+    frequency = increasing_scale(data)
+    return data, frequency, [data.column(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")]
+
+
+def input_noise_factor(path, temp_c):
+    data = read_wrdata(path)
+    index = at_frequency(increasing_scale(data), RF_CENTRE, data.path)
+    return noise_factor(real_column(data, "inoise_spectrum")[index], temp_c)
+
+
+def if_amplitude(tran_path, par_path):
+    """Differential IF amplitude at f_if, and the bench parameters."""
+    par = read_scalars(par_path, ["rf_vs", "f_if", "t_start", "t_stop", "vcc"])
+    tran = read_wrdata(tran_path)
+    time = increasing_scale(tran)
+    differential = real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
+    amplitude = coherent_amplitude(time, differential, par["f_if"], par["t_start"], par["t_stop"], tran.path)
+    return amplitude, par, tran
+
+
+# BENCHES
+
+def lna(folder, temp_c):
+    data, frequency, (s11, s12, s21, s22) = sparameters(folder / "lna_sp.dat")
+    s11_max, _ = band_max_db(frequency, s11, *BAND, data.path)
+    s11_wide_max, _ = band_max_db(frequency, s11, *WIDE_BAND, data.path)
+    mu_min, _ = band_min_mu(frequency, s11, s12, s21, s22, *STABILITY_BAND, data.path)
+    s21_db = db20(s21[at_frequency(frequency, RF_CENTRE, data.path)])
+    nf_db = db10(input_noise_factor(folder / "lna_noise.dat", temp_c))
+    return {"s11_max_db": s11_max, "s11_wide_max_db": s11_wide_max, "mu_min": mu_min,
+            "s21_db": s21_db, "nf_db": nf_db}, []
+
+
+def rx(folder, temp_c):
+    amplitude, par, tran = if_amplitude(folder / "rx_tran.dat", folder / "rx_par.dat")
+    drawn = -real_column(tran, "i(vdd)")
+    current = window_average(tran.scale, drawn, par["t_start"], par["t_stop"], tran.path)
+    return {"cg_db": conversion_gain_db(amplitude, par["rf_vs"]),
+            "power_mw": par["vcc"] * current * 1e3}, []
+
+
+def rx_full(folder, temp_c):
+    par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop"])
+    raw_path = folder / "rx_full.raw"
+    vectors = read_raw(raw_path)
+    if "time" not in vectors:
+        raise MeasureError(f"{raw_path}: no 'time' vector, a transient was expected")
+    time = vectors["time"]
+    slack = 1e-9 * par["t_stop"]
+    window = (time >= par["t_start"] - slack) & (time <= par["t_stop"] + slack)
+    if not np.any(window):
+        raise MeasureError(f"{raw_path}: no time point from {par['t_start']:g} to {par['t_stop']:g} s")
+
+    devices = find_devices(folder / "run.sp")
+    if not devices:
+        raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 instance found")
+
+    def voltage(node, device):
+        if node == "0":
+            return np.zeros(np.count_nonzero(window))
+        if node not in vectors:
+            raise MeasureError(f"{raw_path}: no vector for node '{node}' of {device.path}")
+        return vectors[node][window]
+
+    spans = []
+    for device in devices:
+        vce = voltage(device.collector, device) - voltage(device.emitter, device)
+        spans.append((device.path, float(vce.max()), float(vce.min())))
+    highest = max(spans, key=lambda span: span[1])
+    lowest = min(spans, key=lambda span: span[2])
+    notes = [f"vce_max_v at {highest[0]}", f"vce_min_v at {lowest[0]}",
+             f"{len(devices)} npn13G2 instances checked"]
+    return {"vce_max_v": highest[1], "vce_min_v": lowest[2]}, notes
+
+
+def offset(folder, temp_c):
+    data = read_wrdata(folder / "offset.dat")
+    names = data.names()
+    if len(names) != 2:
+        raise MeasureError(f"{data.path}: {len(names)} vectors after the scale, expected exactly 2 (p then n)")
+    time = increasing_scale(data)
+    difference = real_column(data, names[0]) - real_column(data, names[1])
+    middle = 0.5 * (time[0] + time[-1])
+    offset_mv = window_average(time, difference, middle, time[-1], data.path) * 1e3
+    return {"offset_mv": offset_mv, "offset_ok": 1.0 if abs(offset_mv) <= OFFSET_LIMIT_MV else 0.0}, []
+
+
+def rx_nf(folder, temp_c):
+    f_lna = input_noise_factor(folder / "rx_nf_lna.dat", temp_c)
+
+    data, frequency, (_, _, s21, s22) = sparameters(folder / "rx_nf_gain.dat")
+    index = at_frequency(frequency, RF_CENTRE, data.path)
+    ga_lna = available_gain(s21[index], s22[index])
+
+    amplitude, par, _ = if_amplitude(folder / "rx_nf_tran.dat", folder / "rx_nf_par.dat")
+    conversion = amplitude / par["rf_vs"]
+
+    # ngspice has no periodic noise analysis, so the mixer's DSB noise is a Friis estimate
+    # from .noise with the quad frozen in each LO state, referred through the transient's gain.
+    noise = read_wrdata(folder / "rx_nf_mix.dat")
+    at_if = at_frequency(increasing_scale(noise), par["f_if"], noise.path)
+    onoise_sq = np.mean([real_column(noise, name)[at_if] ** 2 for name in ("onoise_a", "onoise_b")])
+    f_mix = 1 + onoise_sq / (2 * conversion ** 2 * 4 * BOLTZMANN * T0 * R0)
+
+    return {"nf_lna_db": db10(f_lna), "ga_lna_db": db10(ga_lna),
+            "cg_mix_db": conversion_gain_db(amplitude, par["rf_vs"]),
+            "nf_mix_dsb_db": db10(f_mix),
+            "nf_dsb_db": db10(f_lna + (f_mix - 1) / ga_lna)}, []
+
+
+BENCHES = {"lna": (lna, True), "rx": (rx, False), "rx_full": (rx_full, False),
+           "offset": (offset, False), "rx_nf": (rx_nf, True)}
+
+
+# COMMAND LINE
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def run_folder(args):
+    folder = Path(args.dir) if args.dir else Path(environment_value("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: run folder not found")
+    return folder
+
+
+def temperature(args):
+    text = args.temp if args.temp is not None else environment_value("SIGNOFF_TEMP")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"temperature '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"temperature '{text}' is not finite")
+    return value
+
+
+def format_value(value):
+    text = f"{value:.6f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lumen.post",
+                                     description="Print the figures of one bench run as 'name = value'.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP)")
+    args = parser.parse_args(argv)
+
+    measure, needs_temp = BENCHES[args.bench]
+    try:
+        folder = run_folder(args)
+        temp_c = temperature(args) if needs_temp else None
+        figures, notes = measure(folder, temp_c)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{folder}: figure {name} is {value}")
+    except (MeasureError, OSError) as error:
+        print(f"lumen.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {format_value(float(value))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+vce test case for the flattener and raw reader
+.lib cornerHBT.lib hbt_typ
+.include cells.spice
+.options method=gear reltol=1e-4
+
+vcc vcc 0 1.8
+vkick kick 0 pwl(0 1.0 20p 0.9 40p 1.0 400p 1.0) $ base kick before the window
+vin in kick sin(0 0.03 20g 100p)
+xtop vcc in out GND Stack
+rload out 0 2k
+
+.control
+set num_threads=1
+tran 1p 400p
+meas tran vcc_avg avg v(vcc) from=100p to=400p
+write rx_full.raw
+let t_start = 100p
+let t_stop = 400p
+let vcc = 1.8
+set wr_singlescale
+set wr_vecnames
+wrdata rx_full_par.dat t_start t_stop vcc
+let vce_top = v(xtop.c2) - v(xtop.e2)
+let vce_upper = v(out) - v(xtop.xlow.mid)
+let vce_lower = v(xtop.xlow.mid) - v(xtop.xlow.e1)
+meas tran top_max max vce_top from=100p to=400p
+meas tran top_min min vce_top from=100p to=400p
+meas tran upper_max max vce_upper from=100p to=400p
+meas tran upper_min min vce_upper from=100p to=400p
+meas tran lower_max max vce_lower from=100p to=400p
+meas tran lower_min min vce_lower from=100p to=400p
+meas tran kick_max max vce_top from=0 to=100p
+meas tran kick_min min vce_lower from=0 to=100p
+.endc
+.end

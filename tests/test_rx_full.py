@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from lumen import MeasureError
+from lumen.raw import read_raw
+
+TWO_DEVICES = """two devices
+.subckt cell c e
+xq1 c b e 0 npn13G2
+.ends
+xa ca ea cell
+xb cb 0 cell
+"""
+
+
+# NGSPICE CASE
+
+def test_ngspice_raw_names(ngspice_vce_case):
+    vectors = read_raw(ngspice_vce_case / "rx_full.raw")
+    assert len(vectors["time"]) == 414
+    for node in ("vcc", "out", "xtop.c2", "xtop.e2", "xtop.xlow.mid", "xtop.xlow.e1"):
+        assert node in vectors
+    assert vectors["vcc"] == pytest.approx(1.8)
+    assert vectors["vcc_avg"][0] == pytest.approx(1.8)  # a meas scalar, padded with zeros
+
+
+def test_ngspice_case(post, ngspice_vce_case):
+    # Values printed by the meas lines of the case deck over 100 to 400 ps. The kick before
+    # 100 ps takes xtop.xq3 to 1.4186 V, which the window must exclude.
+    result = post("rx_full", "--dir", ngspice_vce_case)
+    assert result.code == 0, result.err
+    assert result.figures["vce_max_v"] == pytest.approx(1.289870, abs=2e-6)
+    assert result.figures["vce_min_v"] == pytest.approx(0.2560240, abs=2e-6)
+    assert "# vce_max_v at xtop.xq3" in result.out
+    assert "# vce_min_v at xtop.xlow.xq2" in result.out
+
+
+# LARGEST AND LEAST VCE
+
+def synthetic_case(folder, write_wrdata, write_raw, high_device, edge):
+    """xa.xq1 and xb.xq1, one with the largest and the other with the least VCE in the window.
+
+    The extreme sits on the first or last time point inside 1 to 2 ns, and larger ones outside.
+    """
+    (folder / "run.sp").write_text(TWO_DEVICES)
+    write_wrdata(folder / "rx_full_par.dat", "time", [0.0, 1e-9],
+                 [("t_start", [1e-9, 1e-9]), ("t_stop", [2e-9, 2e-9]), ("vcc", [1.98, 1.98])])
+    time = np.array([0.0, 0.5, 1.0, 1.3, 1.6, 2.0, 2.5]) * 1e-9
+    edge_index = 2 if edge == "first" else 5
+    high = np.array([1.9, 1.9, 1.0, 1.0, 1.0, 1.0, 1.9])
+    low = np.array([0.1, 0.1, 0.8, 0.8, 0.8, 0.8, 0.1])
+    high[edge_index] = 1.45
+    low[edge_index] = 0.35
+    ca, cb = (high, low) if high_device == "xa" else (low, high)
+    write_raw(folder / "rx_full.raw", {"time": time, "v(ca)": ca + 0.2, "v(ea)": np.full(7, 0.2),
+                                       "v(cb)": cb, "v(xa.b)": np.full(7, 0.9), "v(xb.b)": np.full(7, 0.8)})
+
+
+@pytest.mark.parametrize("edge", ["first", "last"])
+@pytest.mark.parametrize("high_device", ["xa", "xb"])
+def test_vce_extremes(tmp_path, write_wrdata, write_raw, post, high_device, edge):
+    synthetic_case(tmp_path, write_wrdata, write_raw, high_device, edge)
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["vce_max_v"] == pytest.approx(1.45, abs=1e-12)
+    assert result.figures["vce_min_v"] == pytest.approx(0.35, abs=1e-12)
+    low_device = "xb" if high_device == "xa" else "xa"
+    assert f"# vce_max_v at {high_device}.xq1" in result.out
+    assert f"# vce_min_v at {low_device}.xq1" in result.out
+
+
+# BAD INPUT
+
+def test_node_missing_from_raw_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "run.sp").write_text(TWO_DEVICES.replace("xb cb 0 cell", "xb cz 0 cell"))
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full.raw" in result.err and "'cz'" in result.err and "xb.xq1" in result.err
+    assert result.out == ""
+
+
+def test_truncated_raw_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    blob = (tmp_path / "rx_full.raw").read_bytes()
+    (tmp_path / "rx_full.raw").write_bytes(blob[:-12])
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full.raw" in result.err and "truncated" in result.err
+
+
+def test_text_in_place_of_raw_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "rx_full.raw").write_text("Title: ascii\nValues:\n0 0.0\n")
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full.raw" in result.err and "Binary" in result.err
+
+
+def test_nan_in_raw_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    time = np.array([0.0, 1.0, 2.0]) * 1e-9
+    write_raw(tmp_path / "rx_full.raw", {"time": time, "v(ca)": [1.0, np.nan, 1.0], "v(ea)": [0.0] * 3,
+                                         "v(cb)": [1.0] * 3})
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full.raw" in result.err and "NaN" in result.err
+
+
+def test_missing_deck_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "run.sp").unlink()
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "run.sp" in result.err and "not found" in result.err
+
+
+def test_deck_without_hbt_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "run.sp").write_text("no devices\nr1 a 0 1k\n")
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "no npn13G2 instance" in result.err
+
+
+def test_raw_reader_rejects_wrong_count(tmp_path, write_raw):
+    write_raw(tmp_path / "x.raw", {"time": [0.0, 1.0], "v(a)": [1.0, 2.0]}, points=3)
+    with pytest.raises(MeasureError, match="truncated"):
+        read_raw(tmp_path / "x.raw")
