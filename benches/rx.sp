@@ -29,19 +29,20 @@ save v(outp) v(outn) i(vdd) v(vcc) v(iref)
 
 * 1 ns window of whole IF, RF and LO cycles after 0.5 ns of settling
 tran 0.25p 1.5n 0 0.25p
-meas tran vcc_avg avg v(vcc) from=0.5n to=1.5n
-meas tran iref_v avg v(iref) from=0.5n to=1.5n
+let vcc_avg = mean(v(vcc))
+let iref_v = mean(v(iref))
 wrdata rx_tran.dat v(outp) v(outn) i(vdd)
 let iref_margin = vcc_avg - iref_v
 echo "iref_margin_v = $&iref_margin"
 
+set vcc_measured = $&vcc_avg
 setplot new
 let index = 0
 let rf_vs = 6.325e-3
 let f_if = 1e9
 let t_start = 0.5e-9
 let t_stop = 1.5e-9
-let vcc = tran1.vcc_avg
+let vcc = $vcc_measured
 wrdata rx_par.dat index rf_vs f_if t_start t_stop vcc
 .endc
 .end

@@ -31,15 +31,16 @@ set wr_vecnames
 
 * every node voltage, for the HBT terminals anywhere in the hierarchy
 tran 0.25p 1.5n 0 0.25p
-meas tran vcc_avg avg v(vcc) from=0.5n to=1.5n
+let vcc_avg = mean(v(vcc))
 echo "vcc_v = $&vcc_avg"
 write rx_full.raw
 
+set vcc_measured = $&vcc_avg
 setplot new
 let index = 0
 let t_start = 0.5e-9
 let t_stop = 1.5e-9
-let vcc = tran1.vcc_avg
+let vcc = $vcc_measured
 wrdata rx_full_par.dat index t_start t_stop vcc
 .endc
 .end

@@ -1,0 +1,101 @@
+rx_nf: receiver DSB noise figure estimate, LNA noise and gain, mixer noise with the quad frozen, mixer gain from a transient
+.include ../circuits/passives.sp
+.include ../circuits/bias_core.sp
+.include ../circuits/lna.sp
+.include ../circuits/mixer.sp
+.include ../circuits/ifbuf_core.sp
+
+vdd vcc 0 {vdd}
+
+* LNA BETWEEN 50 OHM PORTS
+* The sp port's own 50 ohm is silent in .noise, so the noise run switches in a
+* plain source behind a real 50 ohm resistor.
+ilna vcc ilna dc 2m
+xbiaslna vcc 0 ilna vb1 vb23 vcas lvbm lvblo lvbif bias_core
+v1 lnap 0 dc 0 ac 1 portnum 1 z0 50
+rport lnap lnain 1m
+vlnas lnas 0 dc 0 ac 1
+rlnas lnas lnain 1e12
+xpad lnain 0 pad
+v2 lnaout 0 dc 0 ac 0 portnum 2 z0 50
+xlna vcc 0 lnain lnaout vb1 vb23 vcas lna
+
+* MIXER AND BUFFER, QUAD FROZEN
+* The quad bases are held at vblo +/- 0.25 V. The LO balun is left out and the
+* LO port of the core terminated, so only the RF path and the frozen quad remain.
+inoise vcc inoise dc 2m
+xbiasn vcc 0 inoise nvb1 nvb23 nvcas nvbm nvblo nvbif bias_core
+vnrf nrfs 0 dc 0 ac 1
+rnrf nrfs nrf 50
+xnbal nrf nrfp nrfn nrfct 0 balun l=55p
+rnlo nlo 0 50
+elop nlopref 0 nvblo 0 1
+vlop nlop nlopref dc 0.25
+elon nlonref 0 nvblo 0 1
+vlon nlon nlonref dc -0.25
+xncore vcc 0 nrf nrfp nrfn nrfct nlo nlop nlon nloct nmixp nmixn nvbm nvblo mixer_core
+xnbuf vcc 0 nmixp nmixn nifp nifn nvbif ifbuf_core
+cnbp nifp noutp 100p
+cnbn nifn noutn 100p
+rnlp noutp 0 50
+rnln noutn 0 50
+
+* MIXER AND BUFFER, LO RUNNING
+* RF at -40 dBm available from 50 ohm, LO at 0 dBm, for the conversion gain.
+itran vcc itran dc 2m
+xbiast vcc 0 itran tvb1 tvb23 tvcas tvbm tvblo tvbif bias_core
+vtrf trfs 0 dc 0 sin(0 6.325m 82g)
+rtrf trfs trf 50
+vtlo tlos 0 dc 0 sin(0 0.6325 81g)
+rtlo tlos tlo 50
+xtmix vcc 0 trf tlo tmixp tmixn tvbm tvblo mixer
+xtbuf vcc 0 tmixp tmixn tifp tifn tvbif ifbuf_core
+ctbp tifp outp 100p
+ctbn tifn outn 100p
+rtlp outp 0 50
+rtln outn 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* LNA GAIN
+sp lin 3 81e9 83e9
+wrdata rx_nf_gain.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+* LNA NOISE
+alter rport 1e12
+alter rlnas 50
+noise v(lnaout) vlnas lin 3 81e9 83e9
+setplot noise1
+wrdata rx_nf_lna.dat inoise_spectrum
+
+* MIXER NOISE, STATE A THEN STATE B
+noise v(noutp,noutn) vnrf lin 3 0.5e9 1.5e9
+setplot noise3
+let onoise_a = onoise_spectrum
+alter vlop dc = -0.25
+alter vlon dc = 0.25
+noise v(noutp,noutn) vnrf lin 3 0.5e9 1.5e9
+setplot noise5
+let onoise_b = onoise_spectrum
+let onoise_a = noise3.onoise_a
+wrdata rx_nf_mix.dat onoise_a onoise_b
+
+* MIXER CONVERSION GAIN
+tran 0.25p 1.5n 0 0.25p
+wrdata rx_nf_tran.dat v(outp) v(outn) i(vdd)
+let vcc_avg = mean(v(vcc))
+
+set vcc_measured = $&vcc_avg
+setplot new
+let index = 0
+let rf_vs = 6.325e-3
+let f_if = 1e9
+let t_start = 0.5e-9
+let t_stop = 1.5e-9
+let vcc = $vcc_measured
+wrdata rx_nf_par.dat index rf_vs f_if t_start t_stop vcc
+.endc
+.end
