@@ -6,7 +6,7 @@ LNA between 50 ohm ports: S-parameters, noise and stage-1 current
 
 * SUPPLY AND BIAS
 vcc vcc 0 {vdd}
-iref vcc iref dc 2m
+iref vcc iref dc 2.1m
 xbias vcc 0 iref vb1 vb23 vcas vbm vblo vbif bias_core
 
 * PORTS

@@ -3,7 +3,7 @@ rx: receiver conversion gain and supply power, RF 82 GHz at -40 dBm, LO 81 GHz a
 
 * SUPPLY AND REFERENCE
 vdd vcc 0 {vdd}
-iref vcc iref dc 2m
+iref vcc iref dc 2.1m
 
 * RF: -40 dBm available from 50 ohm, so 6.325 mV open-circuit amplitude
 vrf rfsrc 0 dc 0 sin(0 6.325m 82g)

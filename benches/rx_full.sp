@@ -6,7 +6,7 @@ rx_full: collector-emitter extremes of every HBT at 1.98 V, RF 82 GHz at -25 dBm
 * because VBE-referenced stacks peak with slow devices at -20 C and the limit
 * applies at 1.98 V.
 vdd vcc 0 1.98
-iref vcc iref dc 2m
+iref vcc iref dc 2.1m
 
 * RF: -25 dBm available from 50 ohm, so 35.57 mV open-circuit amplitude
 vrf rfsrc 0 dc 0 sin(0 35.57m 82g)

@@ -10,7 +10,7 @@ vdd vcc 0 {vdd}
 * LNA BETWEEN 50 OHM PORTS
 * The sp port's own 50 ohm is silent in .noise, so the noise run switches in a
 * plain source behind a real 50 ohm resistor.
-ilna vcc ilna dc 2m
+ilna vcc ilna dc 2.1m
 xbiaslna vcc 0 ilna vb1 vb23 vcas lvbm lvblo lvbif bias_core
 v1 lnap 0 dc 0 ac 1 portnum 1 z0 50
 rport lnap lnain 1m
@@ -23,11 +23,11 @@ xlna vcc 0 lnain lnaout vb1 vb23 vcas lna
 * MIXER AND BUFFER, QUAD FROZEN
 * The quad bases are held at vblo +/- 0.25 V. The LO balun is left out and the
 * LO port of the core terminated, so only the RF path and the frozen quad remain.
-inoise vcc inoise dc 2m
+inoise vcc inoise dc 2.1m
 xbiasn vcc 0 inoise nvb1 nvb23 nvcas nvbm nvblo nvbif bias_core
 vnrf nrfs 0 dc 0 ac 1
 rnrf nrfs nrf 50
-xnbal nrf nrfp nrfn nrfct 0 balun l=55p
+xnbal nrf nrfp nrfn nrfct 0 balun l={rf_balun_l}
 rnlo nlo 0 50
 elop nlopref 0 nvblo 0 1
 vlop nlop nlopref dc 0.25
@@ -42,7 +42,7 @@ rnln noutn 0 50
 
 * MIXER AND BUFFER, LO RUNNING
 * RF at -40 dBm available from 50 ohm, LO at 0 dBm, for the conversion gain.
-itran vcc itran dc 2m
+itran vcc itran dc 2.1m
 xbiast vcc 0 itran tvb1 tvb23 tvcas tvbm tvblo tvbif bias_core
 vtrf trfs 0 dc 0 sin(0 6.325m 82g)
 rtrf trfs trf 50

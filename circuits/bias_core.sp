@@ -2,21 +2,24 @@
 
 * REFERENCE SPLIT
 * iref divides between the mixer replica (at iref) and the plain reference
-* (behind rsplit). Both legs are set by rsil ratios, so the split holds over
-* temperature and the current densities follow the devices that mirror them.
-xqm iref iref em gnd npn13G2 Nx=1         $ replica of one lower-pair emitter
-xrm em gnd gnd rsil w=1e-6 l=16.3e-6 b=0  $ 114 ohm, lower-pair emitter resistor times its Nx
-xrsplit iref vbe gnd rsil w=1e-6 l=11.9e-6 b=0  $ 83 ohm, drops the replica's 0.1 V less VT*ln(Ip/Im)
-xqp vbe vbe gnd gnd npn13G2 Nx=1          $ one emitter at the signal devices' density
-xcm iref gnd cap_cmim w=30e-6 l=30e-6     $ 1.35 pF, reference noise filter
-xcp vbe gnd cap_cmim w=30e-6 l=30e-6      $ 1.35 pF, reference noise filter
+* (behind rsplit). Both legs are set by rsil, so the split holds over
+* temperature and each density follows the devices that mirror it.
+xqm iref iref em1 gnd npn13G2 Nx=1         $ one lower-pair emitter, 0.85 mA
+xrm1 em1 em2 gnd rsil w=2e-6 l=5.1e-6 b=0  $ four lower-pair emitter resistors in series,
+xrm2 em2 em3 gnd rsil w=2e-6 l=5.1e-6 b=0  $ 89 ohm for the Nx = 4 pair's 22 ohm
+xrm3 em3 em4 gnd rsil w=2e-6 l=5.1e-6 b=0
+xrm4 em4 gnd gnd rsil w=2e-6 l=5.1e-6 b=0
+xrsplit iref vbe gnd rsil w=2e-6 l=11.5e-6 b=0 $ 50 ohm, drops the replica's 75 mV less VT*ln(1.2/0.85)
+xqp vbe vbe gnd gnd npn13G2 Nx=1           $ one emitter at 1.2 mA, the LNA and sink density
+xcm iref gnd cap_cmim w=30e-6 l=30e-6      $ 1.35 pF, reference noise filter
+xcp vbe gnd cap_cmim w=30e-6 l=30e-6       $ 1.35 pF, reference noise filter
 
 * VBE LINES
 * Each block isolates and decouples its own line.
-xr1 vbe vb1 gnd rsil w=2e-6 l=1e-6 b=0    $ link, keeps the ports distinct nets
-xr23 vbe vb23 gnd rsil w=2e-6 l=1e-6 b=0  $ link
-xrif vbe vbif gnd rsil w=2e-6 l=1e-6 b=0  $ link
-xrbm iref vbm gnd rsil w=2e-6 l=1e-6 b=0  $ link
+xr1 vbe vb1 gnd rsil w=2e-6 l=1e-6 b=0     $ link, keeps the ports distinct nets
+xr23 vbe vb23 gnd rsil w=2e-6 l=1e-6 b=0   $ link
+xrif vbe vbif gnd rsil w=2e-6 l=1e-6 b=0   $ link
+xrbm iref vbm gnd rsil w=2e-6 l=1e-6 b=0   $ link
 
 * CASCODE AND LO BIAS
 * Dividers from VCC with about 100 ohm source impedance, so no HBT sits

@@ -1,0 +1,33 @@
+offset: mixer differential DC offset, LO source at 0 V, RF input terminated
+.include ../circuits/rx.sp
+
+* SUPPLY AND REFERENCE
+vdd vcc 0 {vdd}
+iref vcc iref dc 2.1m
+
+* RF TERMINATION
+rrf rfin 0 50
+
+* LO AT DC THROUGH ITS SOURCE RESISTANCE
+vlo losrc 0 dc 0
+rlo losrc loin 50
+
+xrx vcc 0 rfin loin ifp ifn iref rx
+
+* IF LOAD: off-chip DC blocks into 2 x 50 ohm
+cbp ifp outp 100p
+cbn ifn outn 100p
+rlp outp 0 50
+rln outn 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xrx.mixp) v(xrx.mixn)
+
+* The post script averages the second half of the run.
+tran 10p 2n
+wrdata offset.dat v(xrx.mixp) v(xrx.mixn)
+.endc
+.end

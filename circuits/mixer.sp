@@ -1,0 +1,10 @@
+.include mixer_core.sp
+
+* The frozen-quad noise bench builds its own RF path with this balun.
+.param rf_balun_l=66p
+
+.subckt mixer vcc gnd rf lo ifp ifn vbm vblo
+xrfbal rf rfp rfn rfct gnd balun l={rf_balun_l}
+xlobal lo lop lon loct gnd balun l=100p
+xcore vcc gnd rf rfp rfn rfct lo lop lon loct ifp ifn vbm vblo mixer_core
+.ends mixer
