@@ -1,11 +1,10 @@
-rx_full: collector-emitter extremes of every HBT at 1.98 V, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
+rx_full: collector-emitter extremes of every HBT, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
 .include ../circuits/rx.sp
 
 * SUPPLY AND REFERENCE
-* The supply is held at 1.98 V at every corner, whatever the corner's own vdd,
-* because VBE-referenced stacks peak with slow devices at -20 C and the limit
-* applies at 1.98 V.
-vdd vcc 0 1.98
+* The supply is a parameter, so the second run can move it with alterparam.
+.param vsupply={vdd}
+vdd vcc 0 {vsupply}
 iref vcc iref dc 2.1m
 
 * RF: -25 dBm available from 50 ohm, so 35.57 mV open-circuit amplitude
@@ -29,18 +28,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* every node voltage, for the HBT terminals anywhere in the hierarchy
+* HEADROOM AT THE CORNER SUPPLY
+* Every node voltage is written, for the HBT terminals anywhere in the hierarchy.
 tran 0.25p 1.5n 0 0.25p
-let vcc_avg = mean(v(vcc))
-echo "vcc_v = $&vcc_avg"
 write rx_full.raw
 
-set vcc_measured = $&vcc_avg
+* LIMIT AT 1.98 V
+* The VCE limit is stated at 1.98 V. VBE-referenced stacks peak with slow
+* devices at -20 C, so the second run holds 1.98 V at every corner and keeps
+* the corner's process and temperature.
+alterparam vsupply = 1.98
+reset
+tran 0.25p 1.5n 0 0.25p
+write rx_full_hv.raw
+let vcc_hv = mean(v(vcc))
+echo "vcc_v = $&vcc_hv"
+
 setplot new
 let index = 0
 let t_start = 0.5e-9
 let t_stop = 1.5e-9
-let vcc = $vcc_measured
-wrdata rx_full_par.dat index t_start t_stop vcc
+wrdata rx_full_par.dat index t_start t_stop
 .endc
 .end

@@ -73,21 +73,16 @@ def rx(folder, temp_c):
             "power_mw": par["vcc"] * current * 1e3}, []
 
 
-def rx_full(folder, temp_c):
-    par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop"])
-    raw_path = folder / "rx_full.raw"
+def vce_spans(raw_path, devices, t_start, t_stop):
+    """(instance, largest VCE, least VCE) of every device over the window of one transient."""
     vectors = read_raw(raw_path)
     if "time" not in vectors:
         raise MeasureError(f"{raw_path}: no 'time' vector, a transient was expected")
     time = vectors["time"]
-    slack = 1e-9 * par["t_stop"]
-    window = (time >= par["t_start"] - slack) & (time <= par["t_stop"] + slack)
+    slack = 1e-9 * t_stop
+    window = (time >= t_start - slack) & (time <= t_stop + slack)
     if not np.any(window):
-        raise MeasureError(f"{raw_path}: no time point from {par['t_start']:g} to {par['t_stop']:g} s")
-
-    devices = find_devices(folder / "run.sp")
-    if not devices:
-        raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 instance found")
+        raise MeasureError(f"{raw_path}: no time point from {t_start:g} to {t_stop:g} s")
 
     def voltage(node, device):
         if node == "0":
@@ -100,8 +95,20 @@ def rx_full(folder, temp_c):
     for device in devices:
         vce = voltage(device.collector, device) - voltage(device.emitter, device)
         spans.append((device.path, float(vce.max()), float(vce.min())))
-    highest = max(spans, key=lambda span: span[1])
-    lowest = min(spans, key=lambda span: span[2])
+    return spans
+
+
+def rx_full(folder, temp_c):
+    """Least VCE at the corner's own supply (rx_full.raw), largest at 1.98 V (rx_full_hv.raw)."""
+    par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop"])
+    devices = find_devices(folder / "run.sp")
+    if not devices:
+        raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 instance found")
+
+    lowest = min(vce_spans(folder / "rx_full.raw", devices, par["t_start"], par["t_stop"]),
+                 key=lambda span: span[2])
+    highest = max(vce_spans(folder / "rx_full_hv.raw", devices, par["t_start"], par["t_stop"]),
+                  key=lambda span: span[1])
     notes = [f"vce_max_v at {highest[0]}", f"vce_min_v at {lowest[0]}",
              f"{len(devices)} npn13G2 instances checked"]
     return {"vce_max_v": highest[1], "vce_min_v": lowest[2]}, notes

@@ -25,11 +25,12 @@ def test_ngspice_raw_names(ngspice_vce_case):
 
 
 def test_ngspice_case(post, ngspice_vce_case):
-    # Values printed by the meas lines of the case deck over 100 to 400 ps. The kick before
-    # 100 ps takes xtop.xq3 to 1.4186 V, which the window must exclude.
+    # Values printed by the meas lines of the case deck over 100 to 400 ps: the least VCE from the
+    # run at 1.8 V, the largest from the run at 1.9 V. The kick before 100 ps takes xtop.xq3 to
+    # 1.4186 V, which the window must exclude.
     result = post("rx_full", "--dir", ngspice_vce_case)
     assert result.code == 0, result.err
-    assert result.figures["vce_max_v"] == pytest.approx(1.289870, abs=2e-6)
+    assert result.figures["vce_max_v"] == pytest.approx(1.384002, abs=2e-6)
     assert result.figures["vce_min_v"] == pytest.approx(0.2560240, abs=2e-6)
     assert "# vce_max_v at xtop.xq3" in result.out
     assert "# vce_min_v at xtop.xlow.xq2" in result.out
@@ -52,8 +53,9 @@ def synthetic_case(folder, write_wrdata, write_raw, high_device, edge):
     high[edge_index] = 1.45
     low[edge_index] = 0.35
     ca, cb = (high, low) if high_device == "xa" else (low, high)
-    write_raw(folder / "rx_full.raw", {"time": time, "v(ca)": ca + 0.2, "v(ea)": np.full(7, 0.2),
-                                       "v(cb)": cb, "v(xa.b)": np.full(7, 0.9), "v(xb.b)": np.full(7, 0.8)})
+    for name in ("rx_full.raw", "rx_full_hv.raw"):
+        write_raw(folder / name, {"time": time, "v(ca)": ca + 0.2, "v(ea)": np.full(7, 0.2),
+                                  "v(cb)": cb, "v(xa.b)": np.full(7, 0.9), "v(xb.b)": np.full(7, 0.8)})
 
 
 @pytest.mark.parametrize("edge", ["first", "last"])
@@ -67,6 +69,29 @@ def test_vce_extremes(tmp_path, write_wrdata, write_raw, post, high_device, edge
     low_device = "xb" if high_device == "xa" else "xa"
     assert f"# vce_max_v at {high_device}.xq1" in result.out
     assert f"# vce_min_v at {low_device}.xq1" in result.out
+
+
+def test_each_extreme_from_its_own_run(tmp_path, write_wrdata, write_raw, post):
+    # The corner-supply run holds the larger VCE and the 1.98 V run the smaller one: neither counts.
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    time = np.array([0.0, 1.0, 1.5, 2.0]) * 1e-9
+    write_raw(tmp_path / "rx_full.raw", {"time": time, "v(ca)": [1.0, 1.7, 0.6, 1.0],
+                                         "v(ea)": [0.0] * 4, "v(cb)": [1.0, 1.0, 1.0, 1.0]})
+    write_raw(tmp_path / "rx_full_hv.raw", {"time": time, "v(ca)": [1.0, 1.2, 1.3, 1.0],
+                                            "v(ea)": [0.0] * 4, "v(cb)": [1.0, 0.1, 1.0, 1.0]})
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["vce_max_v"] == pytest.approx(1.3, abs=1e-12)
+    assert result.figures["vce_min_v"] == pytest.approx(0.6, abs=1e-12)
+
+
+def test_missing_high_supply_run_fails(tmp_path, write_wrdata, write_raw, post):
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "rx_full_hv.raw").unlink()
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full_hv.raw" in result.err
+    assert result.out == ""
 
 
 # BAD INPUT

@@ -3,7 +3,8 @@ vce test case for the flattener and raw reader
 .include cells.spice
 .options method=gear reltol=1e-4
 
-vcc vcc 0 1.8
+.param vsupply=1.8
+vcc vcc 0 {vsupply}
 vkick kick 0 pwl(0 1.0 20p 0.9 40p 1.0 400p 1.0) $ base kick before the window
 vin in kick sin(0 0.03 20g 100p)
 xtop vcc in out GND Stack
@@ -31,5 +32,16 @@ meas tran lower_max max vce_lower from=100p to=400p
 meas tran lower_min min vce_lower from=100p to=400p
 meas tran kick_max max vce_top from=0 to=100p
 meas tran kick_min min vce_lower from=0 to=100p
+alterparam vsupply = 1.9
+reset
+tran 1p 400p
+write rx_full_hv.raw
+let vce_top = v(xtop.c2) - v(xtop.e2)
+let vce_upper = v(out) - v(xtop.xlow.mid)
+let vce_lower = v(xtop.xlow.mid) - v(xtop.xlow.e1)
+meas tran hv_top_max max vce_top from=100p to=400p
+meas tran hv_upper_max max vce_upper from=100p to=400p
+meas tran hv_lower_max max vce_lower from=100p to=400p
+meas tran hv_lower_min min vce_lower from=100p to=400p
 .endc
 .end
