@@ -25,12 +25,14 @@ their figures are in the README's results table.
        undegenerated devices splits its current by area and gives about 30 mV
        rms across the loads, and about half of 40 samples miss 20 mV.
      - high
-     - Each quad device is two separate instances with their own emitter
-       resistor of about 2 VT, and the load drop stays at or below 0.35 V.
+     - Each quad device is six separate Nx = 1 instances, each with its own
+       141 ohm emitter resistor (about 40 mV at balance) bypassed by 100 fF.
+       Two instances were not enough, because the area draw also scales each
+       instance's emitter resistance. The load drop stays at or below 0.35 V.
        No current bleed, because the quad's DC current would then cap the
        signal current and the compression point.
-     - ``offset`` bench, row offset_yield, 40 fixed-seed samples at slow_cold
-       (CI)
+     - ``offset`` bench, row offset_yield, 40 fixed-seed samples at slow_cold:
+       40 within 20 mV, 5.5 mV rms, worst -15.4 mV (CI, schematic)
    * - R2
      - Conversion gain budget. Voltage gains were added after a 50 ohm power
        gain and the 3 dB between the 50 ohm source and the 100 ohm IF load
@@ -38,32 +40,35 @@ their figures are in the README's results table.
      - high
      - Budget written in the row's own terms: LNA S21 21 dB and a receiver
        conversion gain near 17 dB at typical.
-     - ``rx`` bench, rows function_tt and conversion_gain, slow_hot included
-       (CI)
+     - ``rx`` bench, rows function_tt and conversion_gain. 18.28 dB at tt,
+       but 4.74 dB at slow_hot, which stands in the pending list (CI,
+       schematic)
    * - R3
      - Input DC path. The pad node, the stage-1 base and the primary shared
        one node, so the 50 ohm source at 0 V held the base near ground and
        stage 1 was off.
      - high
      - cap_cmim DC blocks at the LNA input and output, pad to ground.
-     - ``lna`` bench figure ic1_ma, project row stage1_current, rows s11 and
-       nf_lna (CI)
+     - ``lna`` bench figure ic1_ma, 4.5 to 5.1 mA over the corners, project
+       row stage1_current, rows s11 and nf_lna (CI, schematic)
    * - R4
      - An HBT sinking vcas or vblo, held 0.1 to 0.2 V below VCC, sees 1.7 to
        1.86 V at 1.98 V.
      - high
      - vcas and vblo come from rppd dividers with no HBT under them. The bias
        core is in the VCE check.
-     - ``rx_full`` bench, row vce_max over every npn13G2 instance of the
-       receiver, bias core included (CI)
+     - ``rx_full`` bench, row vce_max over all 38 npn13G2 instances of the
+       receiver, bias core included. At most 1.44 V, at fast_cold (CI,
+       schematic)
    * - R5
      - IF buffer sinks at slow_cold. With the emitters at 0.37 V the sinks had
        0.32 V of VCE and the follower clipped at -25 dBm.
      - medium
      - Buffer AC-coupled from the mixer, bases near VCC - 0.1 V, sinks of
        Nx 4 or more.
-     - ``rx_full`` figure vce_min_v (CI). The compression point on the model
-       is not built yet and stands in the pending list.
+     - ``rx_full`` figure vce_min_v at the corner supply, 0.35 V at slow_cold
+       and the least device a quad switch (CI). The compression point on the
+       model is not built yet and stands in the pending list.
    * - R6
      - Mixer lower pair at slow_cold had 0.40 V of VCE at DC, near saturation
        at the -25 dBm peak.
@@ -104,8 +109,9 @@ their figures are in the README's results table.
      - high
      - ``rx_full`` holds the supply at 1.98 V at every corner and keeps the
        corner's process and temperature. The locked row is unchanged.
-     - ``rx_full`` at every corner, project row vce_supply on the printed
-       supply (CI)
+     - ``rx_full`` second run at every corner, project row vce_supply on the
+       printed supply. 1.17 V at slow_cold, 1.44 V at fast_cold (CI,
+       schematic)
    * - R12
      - A 100 uA reference cannot set the stage currents through npn mirrors.
        Into an Nx = 1 reference it gives 0.41 to 0.45 mA in the Nx = 4 stage-1
@@ -116,5 +122,6 @@ their figures are in the README's results table.
        the signal devices' density and an Nx = 1 replica of one lower-pair
        emitter with its scaled emitter resistor. Stage currents then follow
        emitter ratios at every temperature.
-     - ``lna`` figure ic1_ma with project row stage1_current, ``rx`` figure
-       iref_margin_v with project row iref_headroom (CI)
+     - ``lna`` figure ic1_ma with project row stage1_current (4.5 to 5.1 mA),
+       ``rx`` figure iref_margin_v with project row iref_headroom (at least
+       0.63 V, at slow_cold) (CI, schematic)
