@@ -118,7 +118,7 @@ their figures are in the README's results table.
        device at tt, slow_cold, slow_hot and fast_hot (one-device run), where
        4.5 mA is needed, and an npn-only mirror cannot multiply it up.
      - high
-     - iref is 2 mA, split by an rsil ratio into a plain Nx = 1 reference at
+     - iref is 2.1 mA, split by an rsil ratio into a plain Nx = 1 reference at
        the signal devices' density and an Nx = 1 replica of one lower-pair
        emitter with its scaled emitter resistor. Stage currents then follow
        emitter ratios at every temperature.

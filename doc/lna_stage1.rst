@@ -101,28 +101,26 @@ and NF 5.2 dB, so the hand design alone meets the input rows at typical.
 Results at typical
 ------------------
 
-The LNA between 50 ohm ports with the 20 fF pad, at 1.8 V and 27 C, from
-``signoff sim signoff/receiver.toml lna --corner tt`` (schematic). The second
-column replaces the bias core by ideal mirrors at 1.2 mA per emitter in a
-scratch copy of the same testbench.
+The LNA between 50 ohm ports with the 20 fF pad, at 1.8 V and 27 C, on the
+schematic. The first column is the lna bench with the final bias core
+(2.1 mA of iref, 1.2 mA per emitter), from the CI run of
+``signoff run signoff/receiver.toml``. The second replaces the bias core by
+ideal mirrors at 1.2 mA per emitter in a scratch copy of the same testbench.
+The other corners are in the README.
 
 ======================= ============== ====================
 Figure                  Bias core      Mirrors at 1.2 mA
 ======================= ============== ====================
-Stage-1 current         4.21 mA        4.67 mA
-S11, 78 to 88 GHz       -19.6 dB       -18.9 dB
-S11, 75 to 92 GHz       -15.4 dB       -15.1 dB
-S21 at 82 GHz           21.3 dB        22.1 dB
-NF at 82 GHz            5.1 dB         5.1 dB
+Stage-1 current         4.77 mA        4.67 mA
+S11, 78 to 88 GHz       -18.7 dB       -18.9 dB
+S11, 75 to 92 GHz       -15.0 dB       -15.1 dB
+S21 at 82 GHz           22.3 dB        22.1 dB
+NF at 82 GHz            5.0 dB         5.1 dB
 mu, 1 to 200 GHz        1.002          1.002
 ======================= ============== ====================
 
-The bias core as first written gives 1.07 mA per emitter at 2 mA of iref,
-so its stage currents are 4.2, 4.2 and 5.3 mA instead of 4.8, 4.8 and 6 mA.
-
 Note the following limits of these figures:
 
-- Only the typical corner has been run.
 - The least mu is 1.002 at 1 GHz, where S21 is near zero and mu reduces to
   1/abs(S22) of the passive output network. Above 5 GHz it is 1.06 or more.
 - Supply and ground are ideal and the cascode bases are decoupled by MIM
