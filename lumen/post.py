@@ -12,7 +12,7 @@ from lumen.netlist import find_devices
 from lumen.raw import read_raw
 from lumen.rf import (BOLTZMANN, R0, T0, at_frequency, available_gain, band_max_db, band_min_mu, db10, db20,
                       noise_factor)
-from lumen.tran import coherent_amplitude, conversion_gain_db, window_average
+from lumen.tran import check_window, coherent_amplitude, conversion_gain_db, window_average
 
 RF_CENTRE = 82e9
 BAND = (78e9, 88e9)
@@ -79,10 +79,9 @@ def vce_spans(raw_path, devices, t_start, t_stop):
     if "time" not in vectors:
         raise MeasureError(f"{raw_path}: no 'time' vector, a transient was expected")
     time = vectors["time"]
+    check_window(time, t_start, t_stop, raw_path)
     slack = 1e-9 * t_stop
     window = (time >= t_start - slack) & (time <= t_stop + slack)
-    if not np.any(window):
-        raise MeasureError(f"{raw_path}: no time point from {t_start:g} to {t_stop:g} s")
 
     def voltage(node, device):
         if node == "0":

@@ -96,6 +96,18 @@ def test_missing_high_supply_run_fails(tmp_path, write_wrdata, write_raw, post):
 
 # BAD INPUT
 
+def test_high_supply_run_cut_short_fails(tmp_path, write_wrdata, write_raw, post):
+    # The 1.98 V transient stops at 1.5 ns, inside the 1 to 2 ns window.
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    time = np.array([0.0, 1.0, 1.5]) * 1e-9
+    write_raw(tmp_path / "rx_full_hv.raw", {"time": time, "v(ca)": [1.0, 1.2, 1.3], "v(ea)": [0.0] * 3,
+                                            "v(cb)": [1.0] * 3})
+    result = post("rx_full", "--dir", tmp_path)
+    assert result.code != 0
+    assert "rx_full_hv.raw" in result.err and "outside the record" in result.err
+    assert result.out == ""
+
+
 def test_node_missing_from_raw_fails(tmp_path, write_wrdata, write_raw, post):
     synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
     (tmp_path / "run.sp").write_text(TWO_DEVICES.replace("xb cb 0 cell", "xb cz 0 cell"))
