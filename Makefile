@@ -1,11 +1,14 @@
 PYTHON ?= /usr/bin/python3
 VENV := $(CURDIR)/.venv
 CONFIG := signoff/receiver.toml
+CORES := lna_core mixer_core ifbuf_core bias_core
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 # signoff runs the post scripts with this PATH, so they see the venv's python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest signoff bench clean
+.PHONY: setup run test pytest layout signoff bench clean
 
 setup: $(VENV)/.installed
 
@@ -19,13 +22,22 @@ run: setup
 
 test: pytest signoff
 
+# each core's GDS, drawn by its script from the kit's PCells
+layout: $(CORES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/layout
+	klayout -zz -rd output=$@ -r $<
+
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CORES:%=signoff/%.toml) $(CONFIG); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=lna CORNER=tt
 BENCH ?= lna

@@ -4,8 +4,14 @@ LNA between 50 ohm ports: S-parameters, noise and stage-1 current
 .include ../circuits/bias_core.sp
 .include ../circuits/lna.sp
 
-* SUPPLY AND BIAS
-vcc vcc 0 {vdd}
+* SUPPLY
+* The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the
+* ideal source, so the cores' own decoupling sets the supply impedance.
+vdd vsrc 0 {vdd}
+lbond vsrc vbond 0.5n
+rbond vbond vcc 0.2
+
+* BIAS
 iref vcc iref dc 2.1m
 xbias vcc 0 iref vb1 vb23 vcas vbm vblo vbif bias_core
 

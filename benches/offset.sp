@@ -1,8 +1,14 @@
 offset: mixer differential DC offset, LO source at 0 V, RF input terminated
 .include ../circuits/rx.sp
 
-* SUPPLY AND REFERENCE
-vdd vcc 0 {vdd}
+* SUPPLY
+* The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the
+* ideal source, so the cores' own decoupling sets the supply impedance.
+vdd vsrc 0 {vdd}
+lbond vsrc vbond 0.5n
+rbond vbond vcc 0.2
+
+* REFERENCE
 iref vcc iref dc 2.1m
 
 * RF TERMINATION

@@ -1,10 +1,17 @@
 rx_full: collector-emitter extremes of every HBT, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
 .include ../circuits/rx.sp
 
-* SUPPLY AND REFERENCE
 * The supply is a parameter, so the second run can move it with alterparam.
 .param vsupply={vdd}
-vdd vcc 0 {vsupply}
+
+* SUPPLY
+* The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the
+* ideal source, so the cores' own decoupling sets the supply impedance.
+vdd vsrc 0 {vsupply}
+lbond vsrc vbond 0.5n
+rbond vbond vcc 0.2
+
+* REFERENCE
 iref vcc iref dc 2.1m
 
 * RF: -25 dBm available from 50 ohm, so 35.57 mV open-circuit amplitude
@@ -41,7 +48,7 @@ alterparam vsupply = 1.98
 reset
 tran 0.25p 1.5n 0 0.25p
 write rx_full_hv.raw
-let vcc_hv = mean(v(vcc))
+let vcc_hv = mean(v(vsrc))
 echo "vcc_v = $&vcc_hv"
 
 setplot new

@@ -5,7 +5,13 @@ rx_nf: receiver DSB noise figure estimate, LNA noise and gain, mixer noise with 
 .include ../circuits/mixer.sp
 .include ../circuits/ifbuf_core.sp
 
-vdd vcc 0 {vdd}
+* SUPPLY
+* The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the
+* ideal source, so the cores' own decoupling sets the supply impedance.
+vdd vsrc 0 {vdd}
+lbond vsrc vbond 0.5n
+rbond vbond vcc 0.2
+
 
 * LNA BETWEEN 50 OHM PORTS
 * The sp port's own 50 ohm is silent in .noise, so the noise run switches in a
