@@ -1,8 +1,9 @@
-rx_full: collector-emitter extremes of every HBT, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
+rx_full: collector-emitter extremes of every HBT and compression, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
 .include ../circuits/rx.sp
 
-* The supply is a parameter, so the second run can move it with alterparam.
+* The supply and the RF level are parameters, so later runs can move them with alterparam.
 .param vsupply={vdd}
+.param rfamp=35.57m
 
 * SUPPLY
 * The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the
@@ -15,7 +16,7 @@ rbond vbond vcc 0.2
 iref vcc iref dc 2.1m
 
 * RF: -25 dBm available from 50 ohm, so 35.57 mV open-circuit amplitude
-vrf rfsrc 0 dc 0 sin(0 35.57m 82g)
+vrf rfsrc 0 dc 0 sin(0 {rfamp} 82g)
 rrf rfsrc rfin 50
 
 * LO: 0 dBm available from 50 ohm
@@ -39,11 +40,20 @@ set wr_vecnames
 * Every node voltage is written, for the HBT terminals anywhere in the hierarchy.
 tran 0.25p 1.5n 0 0.25p
 write rx_full.raw
+wrdata rx_full_if.dat v(outp) v(outn)
+
+* SMALL SIGNAL AT THE CORNER SUPPLY
+* -40 dBm, the level of the rx bench, for the compression at -25 dBm.
+alterparam rfamp = 6.325m
+reset
+tran 0.25p 1.5n 0 0.25p
+wrdata rx_full_small.dat v(outp) v(outn)
 
 * LIMIT AT 1.98 V
 * The VCE limit is stated at 1.98 V. VBE-referenced stacks peak with slow
-* devices at -20 C, so the second run holds 1.98 V at every corner and keeps
+* devices at -20 C, so the last run holds 1.98 V at every corner and keeps
 * the corner's process and temperature.
+alterparam rfamp = 35.57m
 alterparam vsupply = 1.98
 reset
 tran 0.25p 1.5n 0 0.25p
@@ -55,6 +65,9 @@ setplot new
 let index = 0
 let t_start = 0.5e-9
 let t_stop = 1.5e-9
-wrdata rx_full_par.dat index t_start t_stop
+let rf_vs = 35.57e-3
+let rf_vs_small = 6.325e-3
+let f_if = 1e9
+wrdata rx_full_par.dat index t_start t_stop rf_vs rf_vs_small f_if
 .endc
 .end

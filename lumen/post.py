@@ -58,11 +58,11 @@ def lna(folder, temp_c):
     data, frequency, (s11, s12, s21, s22) = sparameters(folder / "lna_sp.dat")
     s11_max, _ = band_max_db(frequency, s11, *BAND, data.path)
     s11_wide_max, _ = band_max_db(frequency, s11, *WIDE_BAND, data.path)
-    mu_min, _ = band_min_mu(frequency, s11, s12, s21, s22, *STABILITY_BAND, data.path)
+    mu_min, mu_frequency = band_min_mu(frequency, s11, s12, s21, s22, *STABILITY_BAND, data.path)
     s21_db = db20(s21[at_frequency(frequency, RF_CENTRE, data.path)])
     nf_db = db10(input_noise_factor(folder / "lna_noise.dat", temp_c))
     return {"s11_max_db": s11_max, "s11_wide_max_db": s11_wide_max, "mu_min": mu_min,
-            "s21_db": s21_db, "nf_db": nf_db}, []
+            "mu_min_ghz": mu_frequency / 1e9, "s21_db": s21_db, "nf_db": nf_db}, []
 
 
 def rx(folder, temp_c):
@@ -97,20 +97,75 @@ def vce_spans(raw_path, devices, t_start, t_stop):
     return spans
 
 
-def rx_full(folder, temp_c):
-    """Least VCE at the corner's own supply (rx_full.raw), largest at 1.98 V (rx_full_hv.raw)."""
-    par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop"])
+def if_gain_db(path, rf_vs, f_if, t_start, t_stop):
+    """Conversion gain from a wrdata record of v(outp) and v(outn)."""
+    tran = read_wrdata(path)
+    time = increasing_scale(tran)
+    differential = real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
+    amplitude = coherent_amplitude(time, differential, f_if, t_start, t_stop, tran.path)
+    return conversion_gain_db(amplitude, rf_vs)
+
+
+def rx_full(folder, temp_c, quad):
+    """Least VCE and gain at the corner's own supply, largest VCE at 1.98 V, compression against -40 dBm.
+
+    rx_full.raw and rx_full_if.dat are the -25 dBm run at the corner supply, rx_full_small.dat the
+    -40 dBm run, rx_full_hv.raw the -25 dBm run at 1.98 V. QUAD names the collector nets of the
+    mixer's switching quad.
+    """
+    par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop", "rf_vs", "rf_vs_small", "f_if"])
+    window = (par["t_start"], par["t_stop"])
     devices = find_devices(folder / "run.sp")
     if not devices:
         raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 instance found")
+    switches = [device for device in devices if device.collector in quad]
+    if not switches:
+        raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 has its collector on {', '.join(quad)}")
 
-    lowest = min(vce_spans(folder / "rx_full.raw", devices, par["t_start"], par["t_stop"]),
-                 key=lambda span: span[2])
-    highest = max(vce_spans(folder / "rx_full_hv.raw", devices, par["t_start"], par["t_stop"]),
-                  key=lambda span: span[1])
-    notes = [f"vce_max_v at {highest[0]}", f"vce_min_v at {lowest[0]}",
-             f"{len(devices)} npn13G2 instances checked"]
-    return {"vce_max_v": highest[1], "vce_min_v": lowest[2]}, notes
+    spans = vce_spans(folder / "rx_full.raw", devices, *window)
+    lowest = min(spans, key=lambda span: span[2])
+    quad_lowest = min((span for span in spans if span[0] in {device.path for device in switches}),
+                      key=lambda span: span[2])
+    highest = max(vce_spans(folder / "rx_full_hv.raw", devices, *window), key=lambda span: span[1])
+
+    cg_db = if_gain_db(folder / "rx_full_if.dat", par["rf_vs"], par["f_if"], *window)
+    cg_small_db = if_gain_db(folder / "rx_full_small.dat", par["rf_vs_small"], par["f_if"], *window)
+
+    notes = [f"vce_max_v at {highest[0]}", f"vce_min_v at {lowest[0]}", f"quad_vce_min_v at {quad_lowest[0]}",
+             f"{len(devices)} npn13G2 instances checked, {len(switches)} of them in the quad"]
+    return {"vce_max_v": highest[1], "vce_min_v": lowest[2], "quad_vce_min_v": quad_lowest[2],
+            "cg_db": cg_db, "cg_small_db": cg_small_db, "compression_db": cg_small_db - cg_db}, notes
+
+
+def ring_down_db(time, values, t_kick, t_last, t_stop, source):
+    """Peak-to-peak over [t_last, t_stop] against that over [t_kick, t_stop], in dB.
+
+    A circuit that settles gives a small ratio; one that rings on or oscillates gives near 0 dB.
+    """
+    check_window(time, t_kick, t_stop, source)
+    if not t_kick < t_last < t_stop:
+        raise MeasureError(f"{source}: last window {t_last:g} s is not inside {t_kick:g} to {t_stop:g} s")
+    after = values[(time >= t_kick) & (time <= t_stop)]
+    last = values[(time >= t_last) & (time <= t_stop)]
+    if len(last) < 2:
+        raise MeasureError(f"{source}: fewer than two points after {t_last:g} s")
+    swing = float(after.max() - after.min())
+    if swing <= 0:
+        raise MeasureError(f"{source}: the kick moved nothing")
+    return db20(max(float(last.max() - last.min()), 1e-30 * swing) / swing)
+
+
+def kick(folder, temp_c):
+    par = read_scalars(folder / "kick_par.dat", ["t_kick", "t_last", "t_stop"])
+    data = read_wrdata(folder / "kick.dat")
+    time = increasing_scale(data)
+    window = (par["t_kick"], par["t_last"], par["t_stop"])
+    signals = {"lna": real_column(data, "v(xrx.lnaout)"),
+               "if": real_column(data, "v(ifp)") - real_column(data, "v(ifn)"),
+               "vcc": real_column(data, "v(vcc)")}
+    figures = {f"ring_{name}_db": ring_down_db(time, values, *window, data.path) for name, values in signals.items()}
+    figures["ring_db"] = max(figures.values())
+    return figures, []
 
 
 def offset(folder, temp_c):
@@ -149,7 +204,8 @@ def rx_nf(folder, temp_c):
 
 
 BENCHES = {"lna": (lna, True), "rx": (rx, False), "rx_full": (rx_full, False),
-           "offset": (offset, False), "rx_nf": (rx_nf, True)}
+           "offset": (offset, False), "rx_nf": (rx_nf, True), "kick": (kick, False)}
+NEEDS_QUAD = ("rx_full",)
 
 
 # COMMAND LINE
@@ -179,6 +235,15 @@ def temperature(args):
     return value
 
 
+def quad_nets(args):
+    if not args.quad:
+        raise MeasureError(f"{args.bench} needs --quad, the collector nets of the mixer quad")
+    nets = [net.strip().lower() for net in args.quad.split(",")]
+    if not all(nets):
+        raise MeasureError(f"--quad '{args.quad}' has an empty net name")
+    return set(nets)
+
+
 def format_value(value):
     text = f"{value:.6f}".rstrip("0")
     return text + "0" if text.endswith(".") else text
@@ -190,13 +255,17 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--quad", help="collector nets of the mixer quad, with commas between them (rx_full)")
     args = parser.parse_args(argv)
 
     measure, needs_temp = BENCHES[args.bench]
     try:
         folder = run_folder(args)
         temp_c = temperature(args) if needs_temp else None
-        figures, notes = measure(folder, temp_c)
+        if args.bench in NEEDS_QUAD:
+            figures, notes = measure(folder, temp_c, quad_nets(args))
+        else:
+            figures, notes = measure(folder, temp_c)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{folder}: figure {name} is {value}")

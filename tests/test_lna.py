@@ -88,6 +88,7 @@ def test_least_mu(tmp_path, write_wrdata, post, low_at):
     result = post("lna", "--dir", tmp_path, "--temp", 27)
     assert result.code == 0, result.err
     assert result.figures["mu_min"] == pytest.approx(1 / 1.25, abs=1e-6)
+    assert result.figures["mu_min_ghz"] == pytest.approx(1.0 if low_at == "first" else 200.0, abs=1e-9)
 
 
 # NOISE FIGURE

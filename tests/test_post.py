@@ -22,7 +22,7 @@ def test_run_folder_from_environment(ngspice_case):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "s11_max_db", "s11_wide_max_db", "mu_min", "s21_db", "nf_db"]
+        "s11_max_db", "s11_wide_max_db", "mu_min", "mu_min_ghz", "s21_db", "nf_db"]
     assert all(FIGURE.match(line) for line in lines), lines
 
 
