@@ -1,10 +1,11 @@
 Design review
 =============
 
-The receiver plan was reviewed before any circuit work, by hand, from the
-specification, the locked limits and the plan. Each finding below has the
-failing case that showed it, its severity, the fix taken into the circuits and
-benches, and the run that now covers it. R11 and R12 came from a second reading
+The receiver plan was reviewed before any circuit work by reading the
+specification, the locked limits and the plan, with arithmetic on the plan's
+numbers and no simulation. Each finding below has the failing case that
+showed it, its severity, the fix taken into the circuits and benches, and the
+run that now covers it. R11 and R12 came from a second reading
 of the plan and were each shown by a short simulation before they were fixed.
 
 Runs named ``CI`` are the benches of ``signoff run signoff/receiver.toml``;
