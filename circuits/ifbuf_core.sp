@@ -1,8 +1,8 @@
 .subckt ifbuf_core vcc gnd inp inn outp outn vbif
 
 * COUPLING
-xc1 inp bp cap_cmim w=58e-6 l=58e-6 $ 5 pF, corner near 15 MHz with 2 kohm
-xc2 inn bn cap_cmim w=58e-6 l=58e-6
+xc1 bp inp cap_cmim w=58e-6 l=58e-6 $ 5 pF, corner near 15 MHz with 2 kohm, bottom plate toward the mixer
+xc2 bn inn cap_cmim w=58e-6 l=58e-6
 
 * BASE BIAS
 xr1 vcc bb gnd rppd w=2e-6 l=2.3e-6 b=0 $ 330 ohm, about 70 mV below VCC
@@ -24,7 +24,7 @@ xr6 vbif sn gnd rppd w=4e-6 l=1.3e-6 b=0
 xc5 sp gnd cap_cmim w=20e-6 l=20e-6
 xc6 sn gnd cap_cmim w=20e-6 l=20e-6
 
-* WIRE LOADS
-cw1 outp gnd 10f $ wire-load estimate
-cw2 outn gnd 10f $ wire-load estimate
+* SUPPLY
+xcd vcc gnd cap_cmim w=40e-6 l=40e-6 $ 2.4 pF, local decoupling of the follower collectors
+
 .ends ifbuf_core
