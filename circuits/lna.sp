@@ -1,18 +1,26 @@
 .include lna_core.sp
 
 .subckt lna vcc gnd in out vb1 vb23 vcas
-xcore vcc gnd in b1 vfb1 e1 c1 b2 vfb2 c2 b3 vfb3 c3 out vb1 vb23 vcas lna_core
+xcore vcc gnd in b1 vfb1 e1 c1 vl1 b2 vfb2 e2 c2 vl2 b3 vfb3 e3 c3 vl3 out vb1 vb23 vcas lna_core
 
 * STAGE 1 FEEDBACK
 * The dotted secondary end goes to ground and the undotted end to the emitter.
 * Reversed, the feedback turns positive and cancels most of the input conductance.
-xt1 b1 vfb1 gnd e1 gnd xfmr lp=59p ls=2.5p k=0.6   $ Lp tunes out pad, DC block and device, n = M/Lp = 0.12
+xt1 b1 vfb1 gnd e1 gnd xfmr lp=48p ls=2.5p k=0.6   $ Lp tunes out pad, DC block, device and drawn wiring, n = M/Lp = 0.14
 
-* LOADS AND BASE FEEDS
-xl1 vcc c1 gnd coil l=38p                    $ stage-1 load
-xlb2 b2 vfb2 gnd coil l=40p                  $ stage-2 base feed, resonates the input
-xl2 vcc c2 gnd coil l=200p                   $ stage-2 load
-xlb3 b3 vfb3 gnd coil l=30p                  $ stage-3 base feed
-xl3 vcc c3 gnd coil l=157p                   $ stage-3 load, shunt arm of the output match
+* INTERSTAGE TANKS
+* Load coil and base feed coil are in parallel for the signal, so the c1-b2
+* node resonates with 52 pH and the c2-b3 node with 37 pH near 82 GHz.
+xl1 vl1 c1 gnd coil l=104p                   $ stage-1 load
+xlb2 b2 vfb2 gnd coil l=104p                 $ stage-2 base feed
+xl2 vl2 c2 gnd coil l=74p                    $ stage-2 load
+xlb3 b3 vfb3 gnd coil l=74p                  $ stage-3 base feed
+
+* EMITTER DEGENERATION
+xle2 e2 gnd gnd coil l=36p                   $ stage 2
+xle3 e3 gnd gnd coil l=50p                   $ stage 3
+
+* OUTPUT
+xl3 vl3 c3 gnd coil l=64p                    $ stage-3 load, resonates c3 with the DC block
 
 .ends lna

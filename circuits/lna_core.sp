@@ -1,52 +1,58 @@
-.subckt lna_core vcc gnd in b1 vfb1 e1 c1 b2 vfb2 c2 b3 vfb3 c3 out vb1 vb23 vcas
+.subckt lna_core vcc gnd in b1 vfb1 e1 c1 vl1 b2 vfb2 e2 c2 vl2 b3 vfb3 e3 c3 vl3 out vb1 vb23 vcas
 
 * INPUT
-xcin in b1 cap_cmim w=26e-6 l=26e-6          $ 1.0 pF DC block, the source sits at 0 V
+xcin b1 in cap_cmim w=18.3e-6 l=18.3e-6       $ 0.5 pF DC block, bottom plate on the pad side where it costs the match least
 
 * STAGE 1
-xq1 m1 b1 e1 gnd npn13G2 Nx=4                $ 4.8 mA at the common density, NFmin 0.38 dB above its optimum
-xq1c c1 cas1 m1 gnd npn13G2 Nx=4             $ cascode, same size as xq1
-xrb1 vb1 vfb1 gnd rppd w=4e-6 l=1e-6 b=0     $ 82 ohm, 1.3 mV base-current drop at beta 300
-xcb1 vfb1 gnd cap_cmim w=25e-6 l=25e-6       $ 0.94 pF, grounds the cold end of Lp
-xrc1 vcas cas1 gnd rppd w=1e-6 l=1e-6 b=0    $ 330 ohm, isolates the shared vcas line
-xcc1 cas1 gnd cap_cmim w=20e-6 l=20e-6       $ 0.6 pF cascode base decoupling
+xq1 m1 b1 e1 gnd npn13G2 Nx=4                 $ 4.7 mA at the common density, NFmin 0.38 dB above its optimum
+xq1c c1 cas1 m1 gnd npn13G2 Nx=4              $ cascode, same size as xq1
+xrb1 vb1 vfb1 gnd rppd w=4e-6 l=1e-6 b=0      $ 82 ohm, 1.3 mV base-current drop at beta 300
+xcb1 vfb1 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF, grounds the cold end of Lp
+xrc1 vcas cas1 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm, isolates the shared vcas line
+xcc1 cas1 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF cascode base decoupling
+xrd1 vl1 c1 gnd rppd w=2e-6 l=2.75e-6 b=0     $ 390 ohm tank damping, sets the stage-1 gain
 
 * INTERSTAGE 1 TO 2
-* A small coupling capacitor taps the stage-1 tank, so stage 1 runs well below
-* its available gain and the LNA stays near 22 dB.
-xk12 c1 b2 cap_cmim w=5.1e-6 l=5.1e-6        $ 40 fF
+* The coupling capacitor is a DC block well above the base capacitance, so c1
+* and b2 form one node that the load coil and the base feed coil tune together.
+xk12 c1 b2 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF
 
 * STAGE 2
-xq2 m2 b2 gnd gnd npn13G2 Nx=4               $ 4.8 mA at the common density
-xq2c c2 cas2 m2 gnd npn13G2 Nx=4             $ cascode
-xrb2 vb23 vfb2 gnd rppd w=4e-6 l=1e-6 b=0    $ 82 ohm, 1.3 mV base-current drop
-xcb2 vfb2 gnd cap_cmim w=25e-6 l=25e-6       $ 0.94 pF
-xrc2 vcas cas2 gnd rppd w=1e-6 l=1e-6 b=0    $ 330 ohm
-xcc2 cas2 gnd cap_cmim w=20e-6 l=20e-6       $ 0.6 pF
-xrd2 vcc c2 gnd rppd w=2e-6 l=0.61e-6 b=0    $ 114 ohm load damping, sets gain and flatness
+* The emitter returns through its own coil. That series feedback dilutes the
+* device's emitter resistance, whose process spread alone moves a plain stage
+* by about 0.7 dB.
+xq2 m2 b2 e2 gnd npn13G2 Nx=6                 $ 6.4 mA at tt, sized for the 90 mV base swing at -25 dBm and fast_cold
+xq2c c2 cas2 m2 gnd npn13G2 Nx=6              $ cascode
+xrb2 vb23 vfb2 gnd rppd w=4e-6 l=1e-6 b=0     $ 82 ohm, 1.8 mV base-current drop
+xcb2 vfb2 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF
+xrc2 vcas cas2 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm
+xcc2 cas2 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF
+xrd2 vl2 c2 gnd rppd w=2e-6 l=2.67e-6 b=0     $ 380 ohm tank damping
 
 * INTERSTAGE 2 TO 3
-xk23 c2 b3 cap_cmim w=5e-6 l=5e-6            $ 38 fF
+xk23 c2 b3 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF DC block
 
 * STAGE 3
-xq3 m3 b3 gnd gnd npn13G2 Nx=5               $ 6.0 mA at the common density
-xq3c c3 cas3 m3 gnd npn13G2 Nx=5             $ cascode
-xrb3 vb23 vfb3 gnd rppd w=4e-6 l=1e-6 b=0    $ 82 ohm, 1.6 mV base-current drop
-xcb3 vfb3 gnd cap_cmim w=25e-6 l=25e-6       $ 0.94 pF
-xrc3 vcas cas3 gnd rppd w=1e-6 l=1e-6 b=0    $ 330 ohm
-xcc3 cas3 gnd cap_cmim w=20e-6 l=20e-6       $ 0.6 pF
-xrd3 vcc c3 gnd rppd w=2e-6 l=0.72e-6 b=0    $ 128 ohm load damping
+xq3 m3 b3 e3 gnd npn13G2 Nx=12                $ 10.8 mA at tt and 8.8 mA at fast_cold, for the output P1dB there
+xq3c c3 cas3 m3 gnd npn13G2 Nx=12             $ cascode
+xrb3 vb23 vfb3 gnd rppd w=8e-6 l=1e-6 b=0     $ 41 ohm, half of xrb2 for the larger base current
+xcb3 vfb3 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF
+xrc3 vcas cas3 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm
+xcc3 cas3 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF
+xrd3 vl3 c3 gnd rppd w=2e-6 l=2.63e-6 b=0     $ 375 ohm, light damping beside the 50 ohm load
 
 * OUTPUT
-xko c3 out cap_cmim w=15.2e-6 l=15.2e-6      $ 0.35 pF, series arm of the output match
+xko c3 out cap_cmim w=18.3e-6 l=18.3e-6       $ 0.5 pF DC block into the 50 ohm balun
 
-* WIRE LOADS
-cw1 b1 gnd 3f                                $ wire-load estimate
-cw2 e1 gnd 2f                                $ wire-load estimate
-cw3 c1 gnd 3f                                $ wire-load estimate
-cw4 b2 gnd 3f                                $ wire-load estimate
-cw5 c2 gnd 3f                                $ wire-load estimate
-cw6 b3 gnd 3f                                $ wire-load estimate
-cw7 c3 gnd 3f                                $ wire-load estimate
+* SUPPLY
+* Each load coil returns to its own decoupled node, fed from vcc through a
+* small rsil. Without it the three stages share the bond-wire inductance and
+* the LNA oscillates.
+xs1 vcc vl1 gnd rsil w=2e-6 l=1e-6 b=0        $ 3.5 ohm
+xd1 vl1 gnd cap_cmim w=26e-6 l=26e-6          $ 1.0 pF
+xs2 vcc vl2 gnd rsil w=2e-6 l=1e-6 b=0        $ 3.5 ohm
+xd2 vl2 gnd cap_cmim w=26e-6 l=26e-6          $ 1.0 pF
+xs3 vcc vl3 gnd rsil w=2e-6 l=1e-6 b=0        $ 3.5 ohm, 38 mV at the stage-3 current
+xd3 vl3 gnd cap_cmim w=26e-6 l=26e-6          $ 1.0 pF
 
 .ends lna_core

@@ -3,9 +3,10 @@ LNA stage 1
 
 Stage 1 is an npn13G2 cascode (Nx = 4 for both devices) with shunt-series
 transformer feedback, the input stage described in Khanpour et al., "A Wideband
-W-Band Receiver Front-End in 65-nm CMOS", Section III-B. A 1 pF cap_cmim DC
+W-Band Receiver Front-End in 65-nm CMOS", Section III-B. A 0.5 pF cap_cmim DC
 block sits between the pad node and the base, because the bench's 50 ohm
-source is at 0 V. The primary Lp runs from the base to a node decoupled by
+source is at 0 V. Its bottom plate faces the pad, where its capacitance to
+the substrate costs the match least. The primary Lp runs from the base to a node decoupled by
 0.94 pF and fed from vb1 through an 82 ohm rppd. The secondary Ls runs from
 the emitter to ground with its dotted end at ground. Lp resonates once with the
 pad, the DC block and the device capacitance, and the feedback sets the real
@@ -77,7 +78,8 @@ interstage and output element of the finished LNA, with ideal mirrors at
 1.2 mA per emitter. It held S11 below -18 dB from 78 to 88 GHz, S21 at
 22 dB, NF below 5.2 dB and mu above 1.05 from 5 to 200 GHz, and Ls was kept
 at 2.5 pH or more so that the match stays on the feedback. Rounded values
-were then simulated in the committed testbench.
+were then simulated in the committed testbench. With the core drawn, Lp is
+48 pH, because the wiring adds about 12 fF at b1 and 11 fF at the input.
 
 ========================== ============ =============
 Quantity                   Hand         Refined
@@ -101,29 +103,29 @@ and NF 5.2 dB, so the hand design alone meets the input rows at typical.
 Results at typical
 ------------------
 
-The LNA between 50 ohm ports with the 20 fF pad, at 1.8 V and 27 C, on the
-schematic. The first column is the lna bench with the final bias core
-(2.1 mA of iref, 1.2 mA per emitter), from the CI run of
-``signoff run signoff/receiver.toml``. The second replaces the bias core by
-ideal mirrors at 1.2 mA per emitter in a scratch copy of the same testbench.
-The other corners are in the README.
+The LNA between 50 ohm ports with the 20 fF pad, at 1.8 V and 27 C. The
+first column is the first cut on the schematic with wire-load estimates,
+an ideal supply and a 1 pF DC block, from the CI run of
+``signoff run signoff/receiver.toml``. The second is the drawn core,
+extracted, with the bond wire in the bench and Lp retuned to 48 pH, from
+``signoff sim signoff/lna_core.toml lna --corner tt``. The other corners are
+in the LNA notes.
 
-======================= ============== ====================
-Figure                  Bias core      Mirrors at 1.2 mA
-======================= ============== ====================
-Stage-1 current         4.77 mA        4.67 mA
-S11, 78 to 88 GHz       -18.7 dB       -18.9 dB
-S11, 75 to 92 GHz       -15.0 dB       -15.1 dB
-S21 at 82 GHz           22.3 dB        22.1 dB
-NF at 82 GHz            5.0 dB         5.1 dB
-mu, 1 to 200 GHz        1.002          1.002
-======================= ============== ====================
+======================= ================ ================
+Figure                  First cut        Drawn core
+======================= ================ ================
+Stage-1 current         4.77 mA          4.67 mA
+S11, 78 to 88 GHz       -18.7 dB         -12.9 dB
+S11, 75 to 92 GHz       -15.0 dB         -10.7 dB
+S21 at 82 GHz           22.3 dB          20.0 dB
+NF at 82 GHz            5.0 dB           5.0 dB
+mu, 1 to 200 GHz        1.002            1.013
+======================= ================ ================
 
 Note the following limits of these figures:
 
-- The least mu is 1.002 at 1 GHz, where S21 is near zero and mu reduces to
-  1/abs(S22) of the passive output network. Above 5 GHz it is 1.06 or more.
-- Supply and ground are ideal and the cascode bases are decoupled by MIM
-  alone, so S12 (about -118 dB) and mu are optimistic until the layout adds
-  its inductance.
-- Stage-3 compression has not been simulated.
+- The least mu is at 1 GHz, where S21 is near zero and mu reduces to that
+  of the passive DC blocks.
+- The drawn core loses about 5 dB of S11 margin to its wiring at b1, e1
+  and the input. No Lp and Ls that we tried on the extracted core got
+  below -13.5 dB.

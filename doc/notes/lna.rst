@@ -1,11 +1,200 @@
 LNA design notes
 ================
 
-These are the failures we met while taking the LNA to its first cut at the
+The LNA has three cascode stages. Stage 1 is the transformer-feedback input
+stage of ``doc/lna_stage1.rst``. Each interstage node is one tank: the stage
+collector, a 0.4 pF MIM DC block and the next base, tuned by the load coil
+and the base feed coil in parallel and damped by an rppd of about 390 ohm.
+Stages 2 (Nx = 6) and 3 (Nx = 12) return their emitters through 36 and
+50 pH coils. Stage 3 drives the 50 ohm balun through a 0.5 pF DC block, with
+a light 375 ohm damping resistor. Every load coil returns to its own node
+(vl1 to vl3), decoupled by 1 pF and fed from VCC through a 3.5 ohm rsil.
+
+The core is drawn in ``layout/lna_core.py`` (238.8 x 91.4 um). The three
+stage slices sit side by side above a channel of Metal4 tracks, the
+cascode and vl decoupling below it and the series capacitors above the
+devices. Every port, coil terminals included, is a TopMetal2 pin on its
+track. The coils in ``circuits/lna.sp`` are tuned for the extracted core.
+
+Results
+-------
+
+The lna testbench on the extracted core, from
+``signoff sim signoff/lna_core.toml lna --corner CORNER``
+and the closing ``signoff run signoff/lna_core.toml --only drc,lvs,pex,spec``.
+
+=========== ========== ========= ========= ========== ======== =========
+Corner      S11 78-88  S11 75-92 S21 82    NF 82      mu min   stage-1
+            GHz (dB)   GHz (dB)  GHz (dB)  GHz (dB)   1-200    current
+=========== ========== ========= ========= ========== ======== =========
+tt          -12.9      -10.7     20.0      5.03       1.013    4.67 mA
+slow_cold   -13.0      -10.8     18.7      5.31       1.015    4.43 mA
+slow_hot    -12.5      -10.7     14.9      7.35       1.018    4.38 mA
+fast_cold   -12.8      -10.6     22.7      3.57       1.009    4.92 mA
+fast_hot    -12.8      -10.5     20.7      4.90       1.011    5.02 mA
+=========== ========== ========= ========= ========== ======== =========
+
+The least mu is at 1 GHz in every corner, where the input and output DC
+blocks make the network nearly passive. The drawn core has 273 fF of
+extracted wiring capacitance.
+
+At fast_cold a transient with a 50 ohm source and load (scratch copy of the
+same testbench, extracted core) gives 22.3 dB of small-signal gain, 0.2 dB of
+compression at -25 dBm in (-2.9 dBm out) and 1 dB near -20 dBm in, an
+output P1dB near +1 dBm, 4 dB above the output at -25 dBm. The stage-2 base swing sets that point, not
+stage 3.
+
+On the schematic core, which has no wiring capacitance once the layout
+exists, the same coils are detuned: ``signoff sim signoff/receiver.toml lna``
+gives S11 of -9.8 dB at tt and -9.0 dB at fast_cold, and S21 of 12.9 dB at
+tt. The receiver configuration must therefore simulate ``lna_core`` from its
+layout, as it does for the bias and IF buffer cores.
+
+Gain over corners
+-----------------
+
+We first measured each cause alone, moving one setting of tt to its
+slow_hot or fast_cold value. The runs are scratch copies of the lna testbench
+(schematic), on the first-cut LNA with local supply decoupling added and the
+committed first-cut bias core, where S21 is 21.1 dB at tt.
+
+=================== ============== ===============
+Factor              to slow_hot    to fast_cold
+=================== ============== ===============
+HBT corner          -5.6 dB        +5.7 dB
+temperature         -2.8 dB        +2.3 dB
+supply              -0.7 dB        +0.5 dB
+resistor corner     +0.3 dB        -0.3 dB
+MIM corner          -0.5 dB        -0.6 dB
+=================== ============== ===============
+
+The HBT corner, split by model parameter (wcs and bcs values alone):
+emitter resistance -2.2 and +2.3 dB, collector-base capacitance -0.8 and
++0.8 dB, transit time -0.7 and +0.7 dB, collector resistance -0.5 and
++0.5 dB, base resistance -0.5 and +0.5 dB, base-emitter capacitance -0.4 and
++0.4 dB, saturation currents -0.4 and +0.3 dB. The largest term is
+therefore not fT but the emitter resistance. The npn13G2 carries
+28.5 ohm of re per emitter, and at 1.2 mA per emitter gm*re is 1.3, so
+gm_eff = gm/(1 + gm*re) follows re, which moves by -27 and +27 % at the
+corners. A bias that holds gm does not hold gm_eff.
+
+One Nx = 4 device at 1.2 mA per emitter, its current scaled with T/300 K
+and with 260 ohm over the rppd sheet resistance (the stage-2 and 3 bias
+law), has y21 at 82 GHz of 55, 66 and 81 mS at slow_hot, tt and fast_cold.
+That is 3.4 dB from slow_hot to fast_cold, and still 1.6 dB for y21 times
+an rppd, for every stage. Three such stages, plus a stage 3 that drives the
+50 ohm balun and not an rppd, and a stage 1 at constant current, leave about
+8 dB.
+
+The spread target was missed after three recorded attempts. All are
+schematic, scratch copies of the lna testbench, each searched by a bounded
+Nelder-Mead run over the coils and damping resistors.
+
+- Attempt 1: the plan topology, with 0.4 pF couplers, base feed coils, rppd
+  damping and an Nx = 8 stage 3, searched for 16, 18 and 21 dB.
+- Attempt 2: attempt 1 with 40 pH emitter coils on stages 2 and 3,
+  searched for the least spread with tt near 18 dB.
+- Attempt 3: attempt 2 with Nx = 6 and Nx = 12 and damping up to 390 ohm,
+  centred between 14.3 and 22.7 dB.
+
+======= ============= ======= ============== ============
+Attempt S21 slow_hot  S21 tt  S21 fast_cold  NF slow_hot
+======= ============= ======= ============== ============
+1       10.3 dB       18.7 dB 25.3 dB        8.59 dB
+2       9.3 dB        15.2 dB 19.1 dB        7.49 dB
+3       14.3 dB       19.6 dB 22.7 dB        6.99 dB
+======= ============= ======= ============== ============
+
+Attempts 1 to 3 ran on the bias core of the time, whose vb23 line still
+gave stage 2 nearly the same current at slow_hot and fast_cold. With the
+committed PTAT vb23 line the design of attempt 3 gives 15.1, 20.1 and
+22.8 dB on the schematic with wire estimates removed, 7.7 dB of spread, and
+the drawn core gives 14.9, 20.0 and 22.7 dB (table above). Best figure:
+7.8 dB of spread against the 5 dB target, 14.9 dB at slow_hot against 16 dB
+and 22.7 dB at fast_cold against 21 dB.
+
+Further notes on the spread:
+
+- A vb1 line that rises with absolute temperature, emulated in a scratch
+  bias, took the spread of an Nx = 10 variant of attempt 3 from 8.8 to only
+  8.1 dB, because the stage-1 spread comes mostly from the HBT corner.
+- A bias current that rises with re would hold gm_eff. A delta-VBE cell
+  with a small area ratio does this in part, since the two devices' re
+  drops enter its delta-VBE. That belongs to the bias core and was not
+  tried.
+
+Supply decoupling
+-----------------
+
+With the bond wire in the bench and no decoupling in the core, the LNA
+oscillated (``signoff sim signoff/receiver.toml lna --corner tt``, schematic:
+mu_min 0.024, NF 7.03 dB). Each load coil now returns to its own node with
+1 pF to ground and a 3.5 ohm rsil from VCC. In scratch copies of the
+testbench on the first-cut gain design, mu is 1.005 to 1.009 at all five
+corners, and the rsil value (1 to 14 ohm) changes mu by less than 0.01.
+
+Emitter coil resistance
+-----------------------
+
+The coil model has the same series resistance at DC as at 80 GHz, 1.6 ohm
+for 50 pH. Under an Nx = 10 stage 3 it dropped 12 mV and cut the current
+from about 9.5 to 7.6 mA. We raised stage 3 to Nx = 12, which carries 10.8 mA at tt and
+8.8 mA at fast_cold.
+
+Stage 2 compresses first
+------------------------
+
+At fast_cold and -25 dBm in, stage 1 puts about 90 mV on the stage-2 base,
+and stage 2 compressed before stage 3 did (0.4 dB at -25 dBm with Nx = 4).
+Raising stage 2 to Nx = 6 moved the output P1dB up by only 0.3 dB. The
+retuned drawn design has 0.2 dB of compression at -25 dBm.
+
+Base taps against the emitter Metal2
+------------------------------------
+
+The first DRC run failed M2.b six times. A via stack on the npn13G2 base
+strip gets a 0.4 um Metal2 pad from the drawing module, which came within
+0.15 um of the emitter Metal2. Each base is now tapped on a Metal1 stub
+2.3 um below the device origin.
+
+Script errors in batch KLayout
+------------------------------
+
+``klayout -zz`` drops the text of ``sys.exit``, and the first runs of the
+layout script ended silently without a GDS. The script now prints the
+reason before it exits.
+
+Drawn input detuned
+-------------------
+
+The first extraction put 23.5 fF on b1, against a 3 fF estimate, mostly the
+DC block's bottom plate and a 55 um track, and S11 rose to -7 dB. We moved
+the DC block over stage 1, turned its bottom plate to the pad side and cut
+it from 1 pF to 0.5 pF, which leaves 12 fF on b1 and 11 fF on the input.
+With Lp retuned from 59 to 48 pH, S11 is -12.5 dB or better at every
+corner, against -18 dB for the same design without wiring capacitance. In
+scratch runs that removed the extracted capacitors of one net at a time
+(b1, e1, vfb1 or the input), none gained more than 0.8 dB, so the loss is
+spread over the stage-1 wiring.
+
+
+Reversed secondary on the drawn core
+------------------------------------
+
+With the drawn core and the coils above, the reversed secondary of the
+fault test gives S11 of -1.8 dB at tt, -6.8 dB at slow_hot and +2.2 dB at
+fast_cold, where mu falls to -1.9 (scratch copies of the testbench,
+extracted core). The positive feedback now overcomes the input loss at the
+fast corner, so the fault fails the mu row there as well as the s11 rows.
+
+First cut at typical
+--------------------
+
+These are the failures met while taking the LNA to its first cut at the
 typical corner, each with its cause and fix.
 
 Gain of 45 dB
--------------
+~~~~~~~~~~~~~
 
 The first cut, with the hand-designed stage 1 and plain coil loads on stages 2
 and 3, gave S21 of 45 dB at 82 GHz. The npn13G2 cascode has far more gain at
@@ -17,7 +206,7 @@ coupling capacitor. S21 is now 21 to 22 dB and stays within 2 dB from 78 to
 88 GHz.
 
 Source noise missing from .noise
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An sp port source (portnum, z0 50) contributes no noise in .noise. A check
 with the port alone into a silent 50 ohm load returned zero input noise, so
@@ -27,7 +216,7 @@ resistor for the noise run. The two paths are switched with alter (1 mohm
 and 1 Tohm series resistors), so the sp and noise runs see the same circuit.
 
 Stage 1 at the minimum-noise density
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The one-device NFmin is lowest at 0.25 to 0.3 mA per emitter. At that
 density with Nx = 16 and 4.8 mA, rb and the larger input capacitance already
@@ -37,7 +226,7 @@ figure rose from 4.8 to 5.3 dB because stage 2 was no longer hidden. Stage 1
 now runs at 1.2 mA per emitter, 0.38 dB above the device minimum.
 
 Search drifting off the feedback
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A search with Ls free settled at 1.4 pH, where n is about 0.09 and the base
 resistance carries most of the input conductance. That match would move
@@ -45,7 +234,7 @@ with rb over the corners instead of with the transformer. We bound Ls to
 2.5 pH or more, which keeps n near the hand value.
 
 Thin S11 margin
----------------
+~~~~~~~~~~~~~~~
 
 The first refined design held S11 at -15 dB in band for an NF of 4.8 dB.
 Only 5 dB of margin was left for the corners, where the device capacitance
@@ -54,7 +243,7 @@ was lowered to -18 dB. S11 is now -19.6 dB (78 to 88 GHz) and -15.4 dB (75
 to 92 GHz) for an NF of 5.1 dB, still well inside the 8 dB limit.
 
 Reversed secondary
-------------------
+~~~~~~~~~~~~~~~~~~
 
 With the secondary reversed, as in the fault test, the feedback turns
 positive. We expected the input conductance to go negative, but at 82 GHz it
