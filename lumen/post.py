@@ -115,7 +115,8 @@ def rx_full(folder, temp_c, quad):
     """
     par = read_scalars(folder / "rx_full_par.dat", ["t_start", "t_stop", "rf_vs", "rf_vs_small", "f_if"])
     window = (par["t_start"], par["t_stop"])
-    devices = find_devices(folder / "run.sp")
+    # A dummy drawn beside a matched row has its collector and emitter on one net and never conducts.
+    devices = [device for device in find_devices(folder / "run.sp") if device.collector != device.emitter]
     if not devices:
         raise MeasureError(f"{folder / 'run.sp'}: no npn13G2 instance found")
     switches = [device for device in devices if device.collector in quad]

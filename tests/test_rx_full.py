@@ -117,6 +117,16 @@ def test_quad_is_the_collector_net(tmp_path, write_wrdata, write_raw, post):
         assert f"# quad_vce_min_v at {device}" in result.out
 
 
+def test_shorted_dummy_is_left_out(tmp_path, write_wrdata, write_raw, post):
+    # xd.xq1 has its collector and emitter on gnd, as a drawn dummy does; its VCE of 0 V is no figure.
+    synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
+    (tmp_path / "run.sp").write_text(TWO_DEVICES + "xd 0 0 cell\n")
+    result = post("rx_full", "--dir", tmp_path, "--quad", "ca")
+    assert result.code == 0, result.err
+    assert result.figures["vce_min_v"] == pytest.approx(0.35, abs=1e-12)
+    assert "2 npn13G2 instances checked" in result.out
+
+
 def test_missing_quad_option_fails(tmp_path, write_wrdata, write_raw, post):
     synthetic_case(tmp_path, write_wrdata, write_raw, "xa", "first")
     result = post("rx_full", "--dir", tmp_path)
