@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # signoff runs the post scripts with this PATH, so they see the venv's python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest layout signoff bench clean
+.PHONY: setup run test pytest layout layout-png signoff bench clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,13 @@ layout: $(CORES:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/layout
 	klayout -zz -rd output=$@ -r $<
+
+# the committed pictures of the drawn cores
+layout-png: $(CORES:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/snapshot.py
+	@mkdir -p doc/layout
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
