@@ -14,17 +14,20 @@ xr2b e2b gnd gnd rsil w=2e-6 l=11.5e-6 b=0
 * RF BALUN TUNING
 * The balun couples at only 0.6, so both windings are tuned and the match
 * comes from the coupled pair of resonators. The termination sets the real part
-* near 400 ohm differential. The caps are sized with the drawn wiring.
+* near 250 ohm differential. It is rsil, so the voltage at the bases falls at
+* the fast corners, where the lower pair's degeneration voltage is least, and
+* rises at slow_hot, where the chain gain is least. The caps are sized with
+* the drawn wiring.
 xc11 rf gnd cap_cmim w=2.4e-6 l=2.4e-6 $ 9 fF, the least with a legal top plate
 xc12 rfp rfn cap_cmim w=5.2e-6 l=5.2e-6 $ 41 fF, centres the match at 82 GHz
-xr11 rfp rfct gnd rppd w=1.9e-6 l=1.2e-6 b=0 $ 200 ohm, 1.6 times the rf voltage at the bases
-xr12 rfn rfct gnd rppd w=1.9e-6 l=1.2e-6 b=0
+xr11 rfp rfct gnd rsil w=0.5e-6 l=8e-6 b=0 $ 126 ohm at tt, 95 ohm at fast_cold, 166 ohm at slow_hot
+xr12 rfn rfct gnd rsil w=0.5e-6 l=8e-6 b=0
 
 * LO BALUN TUNING
 * The drawn lop and lon buses carry the secondary's tuning capacitance.
 xc13 lo gnd cap_cmim w=3.7e-6 l=3.7e-6 $ 20 fF
-xr13 lop loct gnd rppd w=4e-6 l=0.9e-6 b=0 $ 75 ohm, 0.4 V peak differential LO at 0 dBm
-xr14 lon loct gnd rppd w=4e-6 l=0.9e-6 b=0
+xr13 lop loct gnd rppd w=4e-6 l=1.6e-6 b=0 $ 120 ohm, a larger LO swing for the slow quad
+xr14 lon loct gnd rppd w=4e-6 l=1.6e-6 b=0
 
 * QUAD
 * Every switch is six instances, because the kit draws an area mismatch for
@@ -92,8 +95,8 @@ xr7a vcc m7 gnd rsil w=3e-6 l=21.8e-6 b=0 $ 2 x 53.5 ohm, 0.35 V at 3.4 mA at sl
 xr7b m7 outp gnd rsil w=3e-6 l=21.8e-6 b=0
 xr8a vcc m8 gnd rsil w=3e-6 l=21.8e-6 b=0
 xr8b m8 outn gnd rsil w=3e-6 l=21.8e-6 b=0
-xc7 vcc outp cap_cmim w=11.5e-6 l=11.5e-6 $ 200 fF, pole near 7 GHz
-xc8 vcc outn cap_cmim w=11.5e-6 l=11.5e-6
+xc7 vcc outp cap_cmim w=8.2e-6 l=8.2e-6 $ 100 fF, with the wiring a pole near 10 GHz
+xc8 vcc outn cap_cmim w=8.2e-6 l=8.2e-6
 
 * SUPPLY
 xc15 vcc gnd cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, local decoupling

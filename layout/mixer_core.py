@@ -203,7 +203,7 @@ for ox, role in zip(load_x, roles):
 
 # LO REJECTION AND SUPPLY CAPACITORS
 for left, bus in ((77.0, "outp"), (15.5, "outn")):
-    box = capacitor(left, LOAD_Y, 11.5)
+    box = capacitor(left, LOAD_Y, 8.2)
     along = left + 5.0
     px, py = plate_terminal(box, "top", "n", along)
     vbar("Metal3", px, py, VCC_Y, 0.4)
@@ -227,7 +227,7 @@ top_pin("outn", first_x + 1.0, BUS_Y["outn"], "Metal4")
 LOCT_Y = -22.0
 hbar("Metal2", -40.0, -7.0, LOCT_Y, 0.8)
 for origin, bus in ((-9.0, "lop"), (-22.0, "lon")):
-    resistor = canvas.place("rppd", {"w": "4u", "l": "0.9u", "b": 0}, origin, -18.0)
+    resistor = canvas.place("rppd", {"w": "4u", "l": "1.6u", "b": 0}, origin, -18.0)
     low, high = pin_boxes(resistor, "Metal1")
     riser = origin + 2.0 if bus == "lop" else -20.1
     stack("Metal1", "Metal3", riser, high.center().y, 2, 1)
@@ -307,9 +307,9 @@ vbar("Metal3", px, py, RFN_Y, 0.4)
 
 hbar("Metal2", 79.0, 108.0, RFCT_Y, 0.8)
 for origin, bus in ((78.0, "rfp"), (84.0, "rfn")):
-    resistor = canvas.place("rppd", {"w": "1.9u", "l": "1.2u", "b": 0}, origin, LOWER_Y - 18.0)
+    resistor = canvas.place("rsil", {"w": "0.5u", "l": "8u", "b": 0}, origin, LOWER_Y - 18.0)
     low, high = pin_boxes(resistor, "Metal1")
-    x = origin + 0.95
+    x = high.center().x
     if bus == "rfp":
         stack("Metal1", "Metal4", x, high.center().y, 2, 1)
         vbar("Metal4", x, high.center().y, RFP_Y, 0.6)

@@ -5,16 +5,19 @@ The mixer is a double-balanced Gilbert cell with no tail source. Each side
 of the lower pair is two Nx = 2 halves, each over its own 44 ohm rsil to
 ground, and carries 3.4 mA. Each quad switch is six Nx = 1 instances, each
 with its own 112 ohm rppd emitter resistor. The loads are rsil, 107 ohm each
-in two halves, with 200 fF across each for LO rejection. The RF balun's
-secondary is tuned and terminated in 400 ohm differential inside the core,
-and the LO balun's secondary is tuned by the drawn lop and lon wiring. The
+in two halves, with 100 fF across each for LO rejection. The RF balun's
+secondary is tuned and terminated inside the core in rsil, 250 ohm
+differential at tt, and the LO balun's secondary is tuned by the drawn lop
+and lon wiring and terminated in 240 ohm differential. The
 core decouples its own supply with 2 pF of cap_cmim. The IF buffer follows in
 its own core (``ifbuf_core``).
 
 Gain is set by ratios. The load and the lower-pair degeneration are both
 rsil, so their ratio holds over process, and their common tempco of
 3100 ppm/K offsets the rise of VT/I and of the devices' own emitter and base
-resistance with temperature.
+resistance with temperature. The rsil termination of the RF balun moves the
+voltage at the lower-pair bases the useful way over corners (95 ohm a side
+at fast_cold, 166 ohm at slow_hot).
 
 Ports
 -----
@@ -40,22 +43,21 @@ Results
 -------
 
 The conversion gain is ``cg_mix_db`` of the rx_nf bench, balun, mixer and
-buffer from 50 ohm with RF at -40 dBm and 82 GHz and LO at 0 dBm and 81 GHz.
-The schematic column comes from
-``signoff sim signoff/receiver.toml rx_nf --corner CORNER``. The extracted
-column comes from the same bench with the receiver configuration given the
-layout key of ``mixer_core`` (``build/layout/mixer_core.gds``), and the
-other cores as the receiver configuration sets them.
+buffer from 50 ohm with RF at -40 dBm and 82 GHz and LO at 0 dBm and 81 GHz,
+from ``signoff sim signoff/receiver.toml rx_nf --corner CORNER`` with every
+core extracted. The 400 ohm column is the previous design (rppd termination,
+75 ohm LO termination, 200 fF IF capacitors), the last column the present
+one.
 
-=========  ======  =========  ==========  ===========
-Corner     Budget  First cut  Schematic   Extracted
-=========  ======  =========  ==========  ===========
-tt         +2.2    -3.78      +1.99       -0.11
-slow_cold          -3.35      +1.04       -1.46
-slow_hot   +0.5    -7.00      +0.32       -2.17
-fast_cold  +3.0    -1.30      +2.66       +1.00
-fast_hot           -4.73      +2.24       +0.63
-=========  ======  =========  ==========  ===========
+=========  ======  =========  ===========  ===========
+Corner     Budget  First cut  400 ohm      Present
+=========  ======  =========  ===========  ===========
+tt         +2.2    -3.78      -0.11        -0.67
+slow_cold          -3.35      -1.46        -2.14
+slow_hot   +0.5    -7.00      -2.17        -2.07
+fast_cold  +3.0    -1.30      +1.00        -0.27
+fast_hot           -4.73      +0.63        +0.28
+=========  ======  =========  ===========  ===========
 
 The offset budget is 8 mV rms at slow_cold, and the project row
 offset_sigma holds the extracted core to it. Both runs take 40 samples at
@@ -70,30 +72,43 @@ mixer_core configuration, extracted    7.4 mV  40 of 40
 receiver configuration, schematic      7.6 mV  39 of 40
 =====================================  ======  ============
 
+The first row is ``signoff run signoff/mixer_core.toml --only
+drc,lvs,pex,spec`` on the present layout (7.40 mV). The second is from the
+previous design, whose quad, loads and lower pair are unchanged.
+
 Headroom and compression come from a scratch testbench of the mixer chain
-alone (bias core, schematic core, IF buffer into 2 x 50 ohm), with the RF
-source set to what the LNA budget delivers at -25 dBm at the receiver input.
+alone (schematic bias core, extracted mixer core, schematic IF buffer into
+2 x 50 ohm, ``build/mixer2/chain.py``), with the RF drive near what the LNA
+delivers at -25 dBm at the receiver input. Compression is the gain at
+-40 dBm less that at the drive, and VCE is the least over the window.
 
 =========  ========  ===============  ===============  ===========
 Corner     RF drive  Least quad VCE   Least lower VCE  Compression
 =========  ========  ===============  ===============  ===========
-slow_hot   -9 dBm    0.23 V           0.48 V           0.4 dB
-tt         -7 dBm    0.32 V           0.53 V           0.6 dB
-fast_hot   -5 dBm    0.31 V           0.60 V           0.9 dB
-fast_cold  -4 dBm    0.36 V           0.55 V           1.6 dB
+slow_hot   -7 dBm    0.27 V           0.51 V           0.75 dB
+tt         -4 dBm    0.33 V           0.57 V           1.01 dB
+fast_cold  -2 dBm    0.40 V           0.62 V           1.75 dB
 =========  ========  ===============  ===============  ===========
 
-With the whole receiver, ``signoff sim signoff/receiver.toml rx_full`` gave
-a least quad VCE of 0.25 V at slow_hot and 0.28 V at fast_cold (schematic
-mixer), against 0.065 V at fast_cold in the first cut. Its compression at
--25 dBm was 0.4 dB at slow_hot and 2.7 dB at fast_cold, where the receiver's
-small-signal gain was 26.0 dB, 5 dB over the plan's 21 dB.
+With the whole receiver, ``signoff sim signoff/receiver.toml rx rx_full
+--corner CORNER`` (every core extracted) gives the following.
+
+=========  =========  ===================  ===========  ==============
+Corner     rx cg_db   rx_full cg, -25 dBm  Compression  Least quad VCE
+=========  =========  ===================  ===========  ==============
+slow_hot   12.11 dB   11.86 dB             0.25 dB      0.27 V
+tt         19.33 dB   18.62 dB             0.71 dB      0.32 V
+fast_cold  22.44 dB   20.86 dB             1.58 dB      0.39 V
+=========  =========  ===================  ===========  ==============
+
+The receiver's compression row (at most 1 dB) is still missed at
+fast_cold, where it was 2.46 dB with the 400 ohm design.
 
 Layout
 ------
 
 ``layout/mixer_core.py`` draws the core, 230 x 154 um. It is clean in DRC,
-LVS matches 74 devices and 14 ports, and extraction adds 361 fF of wiring
+LVS matches 74 devices and 14 ports, and extraction adds 357 fF of wiring
 capacitance in all.
 
 - The quad is two rows of twelve switches facing each other across the
@@ -184,7 +199,9 @@ Balun tuning with the drawn wiring
   extracted core. S11 at rf on the extracted core (scratch testbench, LO
   off) is -11.0, -15.2 and -11.7 dB at 78, 82 and 88 GHz at tt, but
   -7.9 dB at 78 GHz at fast_cold and -9.3 dB at 88 GHz at slow_hot. S11 at
-  rf is no row, and the chain gain above includes the mismatch.
+  rf is no row, and the chain gain above includes the mismatch. The
+  figures are for the 400 ohm design, and S11 at rf was not measured again
+  with the present rsil termination.
 
 LNA gain set by the supply network
   Adding the core's 2 pF supply capacitor raised the LNA's S21 at fast_cold
@@ -211,13 +228,86 @@ Two-row quad, 400 ohm termination, 100 ohm resistors   +2.3       +0.3
 As above, 112 ohm resistors (the design)               +2.1       0.0
 =====================================================  =========  =========
 
+Linearity at the fast corners
+-----------------------------
+
+At fast_cold the LNA delivers about -2 dBm to the chain at -25 dBm into the
+receiver, and at slow_hot about -7 dBm. We split the compression of the
+scratch chain (``build/mixer2/chain.py``, extracted core) into the balun
+(voltage at the bases), the lower pair (RF collector current per base
+volt), the quad and load (IF volts per RF amp) and the buffer. With the
+400 ohm design it was:
+
+=========  ========  =====  =====  ==========  ======  =====
+Corner     Drive     Balun  Lower  Quad, load  Buffer  Total
+=========  ========  =====  =====  ==========  ======  =====
+fast_cold  -2 dBm    -0.10  1.46   0.58        0.40    2.33
+slow_hot   -7 dBm    0.03   0.15   0.21        0.30    0.70
+=========  ========  =====  =====  ==========  ======  =====
+
+The lower pair dominates at fast_cold. At -2 dBm its bases see 0.43 V peak
+differential, and the RF current swing is 1.6 times the 3.5 mA bias of a
+side, so each side cuts off for part of the cycle. Its input range is set by
+the emitter voltage that it copies from the replica in ``bias_core``,
+because a lower-pair device at the replica's density has the replica's
+I times Re whatever its own resistor. That voltage is rsil, about 55 mV at
+fast_cold against 100 mV at slow_hot. For a fixed slow_hot gain and a fixed
+slow_hot load drop (held by the quad VCE), the sizes in this core change the
+fast_cold input range only through what moves with the corner: the
+termination, the quad's LO drive and the IF pole.
+
+About 0.3 dB of the buffer's share is not compression. With the RF source
+off, the 1 GHz bin of the IF output still holds about 0.1 mV from the
+settling after the LO starts, which is 2 to 3 % of the output at -40 dBm,
+and the rx_full bench measures in the same 0.5 to 1.5 ns window.
+
+One factor at a time at fast_cold and slow_hot, on the extracted core:
+
+- An rppd termination of 300 or 200 ohm differential lowered the base
+  voltage by 0.4 or 1.0 dB at both corners, so the slow_hot gain fell with
+  the fast_cold compression (2.18 and 1.96 dB).
+- An rsil termination of the 400 ohm design's value raised the gain by 0.2 dB at
+  slow_hot and lowered it by 0.34 dB at fast_cold.
+- IF capacitors of 100 fF gained 0.17 dB at slow_hot and nothing at
+  fast_cold. With 400 fF slow_hot lost 0.5 dB.
+- An LO termination of 95 or 120 ohm a side gained 0.15 or 0.25 dB at
+  slow_hot and cut the quad's share at fast_cold from 0.58 to 0.43 dB. The
+  quad VCE at slow_hot fell by 7 or 14 mV.
+- The buffer's base bias set 200 mV below VCC instead of 70 mV (a change in
+  ``ifbuf_core``) changed nothing.
+
+Three attempts, each with the 100 fF IF capacitors. The first two are the
+scratch chain with the extracted 400 ohm core and the changed devices, the
+third is the redrawn and extracted core. Compression is at -2 dBm at
+fast_cold and at -7 dBm at slow_hot. The quad, loads and lower pair, which
+set the offset, are unchanged in all three, and the third measures 7.40 mV
+rms with 40 of 40 within 20 mV.
+
+==============================================  ========  =====  =========  =========  ========
+Attempt                                         slow_hot  tt     fast_cold  fast_cold  slow_hot
+                                                gain      gain   gain       comp.      comp.
+==============================================  ========  =====  =========  =========  ========
+400 ohm design                                  -1.94     +0.03  +1.11      2.33       0.70
+1. rppd 300 ohm, LO 95 ohm a side               -1.96     -0.17  +0.80      2.12       0.70
+2. rsil 2 x 147 ohm, LO 95 ohm a side           -1.81     -0.35  +0.13      1.90       0.72
+3. rsil 2 x 126 ohm, LO 120 ohm a side (drawn)  -1.88     -0.56  -0.18      1.75       0.75
+==============================================  ========  =====  =========  =========  ========
+
+We kept the third. Both targets are missed. The best of the three takes
+0.6 dB off the fast_cold compression and keeps the slow_hot gain, but
+0.5 dB at -2 dBm would need the lower-pair input range raised by about
+6 dB at fast_cold against slow_hot. That is the replica's emitter voltage
+in ``bias_core`` or a lower LNA gain at fast_cold, and neither is in this
+core. At slow_hot the quad and the buffer reading take most of the 0.75 dB.
+
 Open items
 ----------
 
-- The extracted chain is 2 to 2.7 dB below the budget. Of the 2.1 dB lost
+- The extracted chain is 2.6 to 3.3 dB below the budget. Of the 2.1 dB lost
   to wiring at tt, ta and tb take 1.4 dB, the switch emitters 0.6 dB and
   lop and lon 0.1 dB.
-- At fast_cold with -4 dBm at rf the chain compresses by 1.6 dB. The gain
-  raised at the lower-pair bases comes out of its input range.
+- At fast_cold with -2 dBm at rf the chain compresses by 1.75 dB and at
+  slow_hot with -7 dBm by 0.75 dB, against 0.5 dB wanted at both (see
+  Linearity at the fast corners).
 - The offset margin is small (7.4 and 7.6 of 8 mV rms), and one sample of
   40 falls outside 20 mV on the receiver's run.
