@@ -6,21 +6,22 @@ xcore vcc gnd in b1 vfb1 e1 c1 vl1 b2 vfb2 e2 c2 vl2 b3 vfb3 e3 c3 vl3 out vb1 v
 * STAGE 1 FEEDBACK
 * The dotted secondary end goes to ground and the undotted end to the emitter.
 * Reversed, the feedback turns positive and cancels most of the input conductance.
-xt1 b1 vfb1 gnd e1 gnd xfmr lp=48p ls=2.5p k=0.6   $ Lp tunes out pad, DC block, device and drawn wiring, n = M/Lp = 0.14
+xt1 b1 vfb1 gnd e1 gnd xfmr lp=50p ls=2.5p k=0.6   $ Lp tunes out pad, DC block, device and drawn wiring, n = M/Lp = 0.13
 
 * INTERSTAGE TANKS
-* Load coil and base feed coil are in parallel for the signal, so the c1-b2
-* node resonates with 52 pH and the c2-b3 node with 37 pH near 82 GHz.
-xl1 vl1 c1 gnd coil l=104p                   $ stage-1 load
-xlb2 b2 vfb2 gnd coil l=104p                 $ stage-2 base feed
-xl2 vl2 c2 gnd coil l=74p                    $ stage-2 load
-xlb3 b3 vfb3 gnd coil l=74p                  $ stage-3 base feed
+* Load coil and base feed coil are in parallel for the signal. Both tanks are
+* tuned near 82 GHz at slow_hot and sit below their resonance at the fast
+* corners, which takes a further share of the gain spread.
+xl1 vl1 c1 gnd coil l=97.4p                  $ stage-1 load
+xlb2 b2 vfb2 gnd coil l=97.4p                $ stage-2 base feed
+xl2 vl2 c2 gnd coil l=108.3p                 $ stage-2 load
+xlb3 b3 vfb3 gnd coil l=108.3p               $ stage-3 base feed
 
 * EMITTER DEGENERATION
-xle2 e2 gnd gnd coil l=36p                   $ stage 2
-xle3 e3 gnd gnd coil l=50p                   $ stage 3
+xle2 e2 gnd gnd coil l=12p                   $ stage 2
+xle3 e3 gnd gnd coil l=150p                  $ stage 3, sets its gain near 0 dB
 
 * OUTPUT
-xl3 vl3 c3 gnd coil l=64p                    $ stage-3 load, resonates c3 with the DC block
+xl3 vl3 c3 gnd coil l=60p                    $ stage-3 load, resonates c3 with the DC block
 
 .ends lna

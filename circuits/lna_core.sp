@@ -10,7 +10,7 @@ xrb1 vb1 vfb1 gnd rppd w=4e-6 l=1e-6 b=0      $ 82 ohm, 1.3 mV base-current drop
 xcb1 vfb1 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF, grounds the cold end of Lp
 xrc1 vcas cas1 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm, isolates the shared vcas line
 xcc1 cas1 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF cascode base decoupling
-xrd1 vl1 c1 gnd rppd w=2e-6 l=2.75e-6 b=0     $ 390 ohm tank damping, sets the stage-1 gain
+xrd1 vl1 c1 gnd rppd w=2e-6 l=18.96e-6 b=0    $ 2.5 kohm, light damping, the stage-2 input loads this tank
 
 * INTERSTAGE 1 TO 2
 * The coupling capacitor is a DC block well above the base capacitance, so c1
@@ -18,28 +18,31 @@ xrd1 vl1 c1 gnd rppd w=2e-6 l=2.75e-6 b=0     $ 390 ohm tank damping, sets the s
 xk12 c1 b2 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF
 
 * STAGE 2
-* The emitter returns through its own coil. That series feedback dilutes the
-* device's emitter resistance, whose process spread alone moves a plain stage
-* by about 0.7 dB.
-xq2 m2 b2 e2 gnd npn13G2 Nx=6                 $ 6.4 mA at tt, sized for the 90 mV base swing at -25 dBm and fast_cold
+* Shunt feedback through xrf2 sets the stage-2 gain and gives it a low input
+* resistance, about xrf2 over the loop gain. At the fast corners the loop gain
+* rises and loads the stage-1 tank harder, so stage 1 loses the gain that its
+* faster device brings and the LNA gain spread shrinks.
+xq2 m2 b2 e2 gnd npn13G2 Nx=6                 $ 7.0 mA at tt, 5.9 mA at fast_cold
 xq2c c2 cas2 m2 gnd npn13G2 Nx=6              $ cascode
 xrb2 vb23 vfb2 gnd rppd w=4e-6 l=1e-6 b=0     $ 82 ohm, 1.8 mV base-current drop
 xcb2 vfb2 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF
 xrc2 vcas cas2 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm
 xcc2 cas2 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF
-xrd2 vl2 c2 gnd rppd w=2e-6 l=2.67e-6 b=0     $ 380 ohm tank damping
+xrd2 vl2 c2 gnd rppd w=2e-6 l=18.96e-6 b=0    $ 2.5 kohm, light damping
+xrf2 c2 f2 gnd rppd w=2e-6 l=1.35e-6 b=0      $ 210 ohm feedback
+xcf2 b2 f2 cap_cmim w=18.6e-6 l=18.6e-6       $ 0.52 pF feedback DC block
 
 * INTERSTAGE 2 TO 3
 xk23 c2 b3 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF DC block
 
 * STAGE 3
-xq3 m3 b3 e3 gnd npn13G2 Nx=12                $ 10.8 mA at tt and 8.8 mA at fast_cold, for the output P1dB there
+xq3 m3 b3 e3 gnd npn13G2 Nx=12                $ 7.5 mA at tt and 5.9 mA at fast_cold, held down by the DC drop of the emitter coil
 xq3c c3 cas3 m3 gnd npn13G2 Nx=12             $ cascode
 xrb3 vb23 vfb3 gnd rppd w=8e-6 l=1e-6 b=0     $ 41 ohm, half of xrb2 for the larger base current
 xcb3 vfb3 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF
 xrc3 vcas cas3 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm
 xcc3 cas3 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF
-xrd3 vl3 c3 gnd rppd w=2e-6 l=2.63e-6 b=0     $ 375 ohm, light damping beside the 50 ohm load
+xrd3 vl3 c3 gnd rppd w=2e-6 l=18.96e-6 b=0    $ 2.5 kohm, light damping beside the 50 ohm load
 
 * OUTPUT
 xko c3 out cap_cmim w=18.3e-6 l=18.3e-6       $ 0.5 pF DC block into the 50 ohm balun

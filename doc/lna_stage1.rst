@@ -79,7 +79,9 @@ interstage and output element of the finished LNA, with ideal mirrors at
 22 dB, NF below 5.2 dB and mu above 1.05 from 5 to 200 GHz, and Ls was kept
 at 2.5 pH or more so that the match stays on the feedback. Rounded values
 were then simulated in the committed testbench. With the core drawn, Lp is
-48 pH, because the wiring adds about 12 fF at b1 and 11 fF at the input.
+50 pH, because the wiring adds about 12 fF at b1 and 11 fF at the input.
+Lp moved from 48 to 50 pH when stage 2 gained shunt feedback, which
+changed the stage-1 load (LNA notes, gain spread).
 
 ========================== ============ =============
 Quantity                   Hand         Refined
@@ -107,18 +109,18 @@ The LNA between 50 ohm ports with the 20 fF pad, at 1.8 V and 27 C. The
 first column is the first cut on the schematic with wire-load estimates,
 an ideal supply and a 1 pF DC block, from the CI run of
 ``signoff run signoff/receiver.toml``. The second is the drawn core,
-extracted, with the bond wire in the bench and Lp retuned to 48 pH, from
+extracted, with the bond wire in the bench and Lp retuned to 50 pH, from
 ``signoff sim signoff/lna_core.toml lna --corner tt``. The other corners are
 in the LNA notes.
 
 ======================= ================ ================
 Figure                  First cut        Drawn core
 ======================= ================ ================
-Stage-1 current         4.77 mA          4.67 mA
-S11, 78 to 88 GHz       -18.7 dB         -12.9 dB
-S11, 75 to 92 GHz       -15.0 dB         -10.7 dB
-S21 at 82 GHz           22.3 dB          20.0 dB
-NF at 82 GHz            5.0 dB           5.0 dB
+Stage-1 current         4.77 mA          4.68 mA
+S11, 78 to 88 GHz       -18.7 dB         -12.4 dB
+S11, 75 to 92 GHz       -15.0 dB         -10.1 dB
+S21 at 82 GHz           22.3 dB          19.6 dB
+NF at 82 GHz            5.0 dB           4.9 dB
 mu, 1 to 200 GHz        1.002            1.013
 ======================= ================ ================
 

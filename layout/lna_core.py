@@ -8,13 +8,13 @@ from draw import Canvas  # noqa: E402
 # Every size here is the one in circuits/lna_core.sp, instance by instance.
 NPN = {"xq1": 4, "xq1c": 4, "xq2": 6, "xq2c": 6, "xq3": 12, "xq3c": 12}
 RPPD = {
-    "xrb1": ("4u", "1u"), "xrc1": ("2u", "2.27u"), "xrd1": ("2u", "2.75u"),
-    "xrb2": ("4u", "1u"), "xrc2": ("2u", "2.27u"), "xrd2": ("2u", "2.67u"),
-    "xrb3": ("8u", "1u"), "xrc3": ("2u", "2.27u"), "xrd3": ("2u", "2.63u"),
+    "xrb1": ("4u", "1u"), "xrc1": ("2u", "2.27u"), "xrd1": ("2u", "18.96u"),
+    "xrb2": ("4u", "1u"), "xrc2": ("2u", "2.27u"), "xrd2": ("2u", "18.96u"), "xrf2": ("2u", "1.35u"),
+    "xrb3": ("8u", "1u"), "xrc3": ("2u", "2.27u"), "xrd3": ("2u", "18.96u"),
 }
 RSIL = {"xs1": ("2u", "1u"), "xs2": ("2u", "1u"), "xs3": ("2u", "1u")}
 CMIM = {
-    "xcin": 18.3, "xk12": 16.3, "xk23": 16.3, "xko": 18.3,
+    "xcin": 18.3, "xk12": 16.3, "xk23": 16.3, "xko": 18.3, "xcf2": 18.6,
     "xcb1": 25, "xcc1": 20, "xd1": 26,
     "xcb2": 25, "xcc2": 20, "xd2": 26,
     "xcb3": 25, "xcc3": 20, "xd3": 26,
@@ -60,15 +60,16 @@ SLICE = [0.0, 80.0, 160.0]
 STAGE_NETS = [
     {"lower": "xq1", "upper": "xq1c", "b": "b1", "e": "e1", "m": "m1", "cas": "cas1", "c": "c1",
      "vb": "vb1", "vfb": "vfb1", "vl": "vl1", "rb": "xrb1", "rc": "xrc1", "rd": "xrd1", "rs": "xs1",
-     "cb": "xcb1", "cc": "xcc1", "d": "xd1"},
+     "rf": None, "f": None, "cb": "xcb1", "cc": "xcc1", "d": "xd1"},
     {"lower": "xq2", "upper": "xq2c", "b": "b2", "e": "e2", "m": "m2", "cas": "cas2", "c": "c2",
      "vb": "vb23", "vfb": "vfb2", "vl": "vl2", "rb": "xrb2", "rc": "xrc2", "rd": "xrd2", "rs": "xs2",
-     "cb": "xcb2", "cc": "xcc2", "d": "xd2"},
+     "rf": "xrf2", "f": "f2", "cb": "xcb2", "cc": "xcc2", "d": "xd2"},
     {"lower": "xq3", "upper": "xq3c", "b": "b3", "e": "e3", "m": "m3", "cas": "cas3", "c": "c3",
      "vb": "vb23", "vfb": "vfb3", "vl": "vl3", "rb": "xrb3", "rc": "xrc3", "rd": "xrd3", "rs": "xs3",
-     "cb": "xcb3", "cc": "xcc3", "d": "xd3"},
+     "rf": None, "f": None, "cb": "xcb3", "cc": "xcc3", "d": "xd3"},
 ]
-SERIES = [("xcin", "b1", "in"), ("xk12", "c1", "b2"), ("xk23", "c2", "b3"), ("xko", "c3", "out")]
+SERIES = [("xcin", "b1", "in"), ("xk12", "c1", "b2"), ("xk23", "c2", "b3"), ("xko", "c3", "out"),
+          ("xcf2", "b2", "f2")]
 
 # Rows are set once the number of tracks is known, so every placement below is
 # a function of the channel top (y of the lower devices' origin less 6 um).
@@ -87,7 +88,9 @@ for slice_x, nets in zip(SLICE, STAGE_NETS):
     at("ptap", nets["lower"] + "_tap", device_x - 3.0, "lower", -5.5)
 
     resistor_x = device_x + npn_width(nx) - 1.0
-    for name in (nets["rb"], nets["rc"], nets["rd"], nets["rs"]):
+    for name in (nets["rb"], nets["rc"], nets["rd"], nets["rs"], nets["rf"]):
+        if name is None:
+            continue
         at("res", name, resistor_x, "lower")
         width = float((RPPD.get(name) or RSIL.get(name))[0].rstrip("u"))
         resistor_x += width + 2.5
@@ -97,7 +100,7 @@ for slice_x, nets in zip(SLICE, STAGE_NETS):
         at("cap", name, cap_x, "low")
         cap_x += CMIM[name] + 2 * PLATE_EDGE + 1.6
 
-SERIES_X = {"xcin": 0.0, "xk12": 64.0, "xk23": 140.0, "xko": 210.0}
+SERIES_X = {"xcin": 0.0, "xk12": 64.0, "xcf2": 82.5, "xk23": 140.0, "xko": 210.0}
 for name, x in SERIES_X.items():
     at("cap", name, x, "high")
 
@@ -131,9 +134,10 @@ def terminals(rows, caps=True):
             found.append(("gnd", x + 0.39, y + 0.39, "Metal1"))
         elif kind == "res":
             width, length = resistor_size(name)
-            nets = next(n for n in STAGE_NETS if name in (n["rb"], n["rc"], n["rd"], n["rs"]))
+            nets = next(n for n in STAGE_NETS if name in (n["rb"], n["rc"], n["rd"], n["rs"], n["rf"]))
             ends = {nets["rb"]: (nets["vb"], nets["vfb"]), nets["rc"]: ("vcas", nets["cas"]),
-                    nets["rd"]: (nets["vl"], nets["c"]), nets["rs"]: ("vcc", nets["vl"])}[name]
+                    nets["rd"]: (nets["vl"], nets["c"]), nets["rs"]: ("vcc", nets["vl"]),
+                    nets["rf"]: (nets["c"], nets["f"])}[name]
             found += [(ends[0], x + 0.35, y - 0.28, "Resistor"), (ends[1], x + width - 0.35, y + length + 0.28, "Resistor")]
         elif kind == "cap":
             side = CMIM[name]

@@ -4,17 +4,22 @@ LNA design notes
 The LNA has three cascode stages. Stage 1 is the transformer-feedback input
 stage of ``doc/lna_stage1.rst``. Each interstage node is one tank: the stage
 collector, a 0.4 pF MIM DC block and the next base, tuned by the load coil
-and the base feed coil in parallel and damped by an rppd of about 390 ohm.
-Stages 2 (Nx = 6) and 3 (Nx = 12) return their emitters through 36 and
-50 pH coils. Stage 3 drives the 50 ohm balun through a 0.5 pF DC block, with
-a light 375 ohm damping resistor. Every load coil returns to its own node
-(vl1 to vl3), decoupled by 1 pF and fed from VCC through a 3.5 ohm rsil.
+and the base feed coil in parallel. Stage 2 (Nx = 6) has shunt feedback from
+its collector to its base, a 210 ohm rppd in series with a 0.52 pF DC
+block, and a 12 pH emitter coil. Its low input resistance is the main load
+of the stage-1 tank, which sets the gain spread over corners (see below).
+Stage 3 (Nx = 12) returns its emitter through a 150 pH coil, which holds its
+gain near 0 dB, and drives the 50 ohm balun through a 0.5 pF DC block. The
+three tanks carry only light 2.5 kohm rppd damping. Every load coil returns
+to its own node (vl1 to vl3), decoupled by 1 pF and fed from VCC through a
+3.5 ohm rsil.
 
-The core is drawn in ``layout/lna_core.py`` (238.8 x 91.4 um). The three
+The core is drawn in ``layout/lna_core.py`` (238.8 x 91.7 um). The three
 stage slices sit side by side above a channel of Metal4 tracks, the
-cascode and vl decoupling below it and the series capacitors above the
-devices. Every port, coil terminals included, is a TopMetal2 pin on its
-track. The coils in ``circuits/lna.sp`` are tuned for the extracted core.
+cascode and vl decoupling below it and the series capacitors, the stage-2
+feedback capacitor included, above the devices. Every port, coil terminals
+included, is a TopMetal2 pin on its track. The coils in ``circuits/lna.sp``
+are tuned for the extracted core.
 
 Results
 -------
@@ -27,28 +32,28 @@ and the closing ``signoff run signoff/lna_core.toml --only drc,lvs,pex,spec``.
 Corner      S11 78-88  S11 75-92 S21 82    NF 82      mu min   stage-1
             GHz (dB)   GHz (dB)  GHz (dB)  GHz (dB)   1-200    current
 =========== ========== ========= ========= ========== ======== =========
-tt          -12.9      -10.7     20.0      5.03       1.013    4.67 mA
-slow_cold   -13.0      -10.8     18.7      5.31       1.015    4.43 mA
-slow_hot    -12.5      -10.7     14.9      7.35       1.018    4.38 mA
-fast_cold   -12.8      -10.6     22.7      3.57       1.009    4.92 mA
-fast_hot    -12.8      -10.5     20.7      4.90       1.011    5.02 mA
+tt          -12.4      -10.1     19.6      4.87       1.013    4.68 mA
+slow_cold   -12.3      -10.4     19.4      5.12       1.014    4.44 mA
+slow_hot    -12.0      -10.3     16.6      7.05       1.018    4.41 mA
+fast_cold   -12.9      -10.5     20.4      3.46       1.009    4.92 mA
+fast_hot    -12.6      -10.1     19.2      4.77       1.011    5.03 mA
 =========== ========== ========= ========= ========== ======== =========
 
 The least mu is at 1 GHz in every corner, where the input and output DC
-blocks make the network nearly passive. The drawn core has 273 fF of
+blocks make the network nearly passive. The drawn core has 308 fF of
 extracted wiring capacitance.
 
 At fast_cold a transient with a 50 ohm source and load (scratch copy of the
-same testbench, extracted core) gives 22.3 dB of small-signal gain, 0.2 dB of
-compression at -25 dBm in (-2.9 dBm out) and 1 dB near -20 dBm in, an
-output P1dB near +1 dBm, 4 dB above the output at -25 dBm. The stage-2 base swing sets that point, not
-stage 3.
+same testbench, extracted core) gives 20.1 dB of small-signal gain, 0.16 dB
+of compression at -25 dBm in (-5.1 dBm out), 0.44 dB at -22 dBm and 1.4 dB
+at -19 dBm, an output P1dB near -1 dBm.
 
 On the schematic core, which has no wiring capacitance once the layout
-exists, the same coils are detuned: ``signoff sim signoff/receiver.toml lna``
-gives S11 of -9.8 dB at tt and -9.0 dB at fast_cold, and S21 of 12.9 dB at
-tt. The receiver configuration must therefore simulate ``lna_core`` from its
-layout, as it does for the bias and IF buffer cores.
+exists, the same coils are detuned. A scratch copy of the testbench with the
+schematic core in place of the extracted one gives S11 of -10.9 dB at tt and
+-10.0 dB at fast_cold, S21 of 13.0 dB at tt and NF of 8.3 dB at slow_hot. The
+receiver configuration must therefore simulate ``lna_core`` from its layout,
+as it does for the other cores.
 
 Gain over corners
 -----------------
@@ -123,6 +128,127 @@ Further notes on the spread:
   drops enter its delta-VBE. That belongs to the bias core and was not
   tried.
 
+Gain spread with stage-2 feedback
+---------------------------------
+
+The design above replaced the one of the previous section. The runs below
+are scratch copies of the lna testbench on the extracted core with the
+bias core as committed. One-factor runs were made on the first drawing
+(S21 14.9, 20.0 and 22.7 dB at slow_hot, tt and fast_cold).
+
+The voltage gain of each stage at 82 GHz showed where the spread sits:
+
+=========== =============== ========== ==========
+Corner      stage 1 (in to  stage 2    stage 3
+            c1)
+=========== =============== ========== ==========
+slow_hot    8.4 dB          3.2 dB     4.5 dB
+tt          12.0 dB         4.4 dB     4.4 dB
+fast_cold   14.8 dB         4.6 dB     4.1 dB
+=========== =============== ========== ==========
+
+Stage 1 carries 6.4 of the 7.8 dB. Its input is matched, so its
+transconductance follows fT (237 and 420 GHz at the two corners), and its
+current barely matters.
+
+- Stage-2/3 current, through an offset in the vb23 line. 30 mV more
+  (9.2 and 15.7 mA) added only 0.35 dB at slow_hot, since the emitter coils
+  already set the gain of stages 2 and 3. 30 mV less at fast_cold (2.5 and
+  4.4 mA) took 1.9 dB off, at the cost of the output P1dB. A steeper vb23
+  law was therefore not pursued, and the bias core is unchanged.
+- Stage-1 current, through an offset in vb1 (for measurement only).
+  3.3 to 5.6 mA moved S21 by -0.6 and +0.3 dB at slow_hot.
+- Tank detuning. Interstage coils 20 % smaller cut the stage-1 spread from
+  6.4 to 5.2 dB, but cost 2.3 dB at tt and 0.5 dB of NF at slow_hot.
+- Shunt feedback, 400 ohm with a 0.2 pF DC block. On stage 2 it gave 13.3,
+  17.4 and 19.5 dB (6.3 dB of spread), on stage 3 13.8, 18.3 and 20.7 dB
+  (6.9 dB). The stage-2 feedback works mostly through stage 1. Its input
+  resistance falls where its loop gain rises, so it loads the stage-1 tank
+  harder at the fast corners, and the stage-1 spread fell from 6.4 to
+  5.0 dB.
+
+Each attempt was a bounded Nelder-Mead search at slow_hot and fast_cold for
+the largest margin to 16.5 and 20.5 dB, with S11 held below -11.5 dB and
+mu above 1.004. Attempts 1 and 2 change the element values in the first
+drawing's extracted netlist, and attempt 3 was drawn.
+
+- Attempt 1: feedback on stages 2 and 3 (250 ohm or more), damping, coils
+  and Lp searched, NF at most 6.9 dB.
+- Attempt 2: stage-2 feedback down to 30 ohm, damping up to 6 kohm and NF
+  at most 7 dB. It met both ends at 82 GHz by putting 82 GHz on the lower
+  skirt at the fast corners. S21 at fast_cold ran from 18.0 dB at 78 GHz to
+  24.4 dB at 88 GHz, which only moves the spread across the band, so it was
+  rejected.
+- Attempt 3: attempt 2 with the in-band slope held near the first drawing's
+  own (at fast_cold no more than 2.3 dB above the 82 GHz value from 78 to
+  88 GHz, at slow_hot no more than 1 dB below), no stage-3 feedback and
+  damping of 2.5 kohm at most. Drawn, extracted and its coils retuned.
+
+======= ========= ======= ========== ========= ========== ==========
+Attempt S21       S21 tt  S21        NF        NF         S11 worst
+        slow_hot          fast_cold  slow_hot  fast_cold  78-88 GHz
+======= ========= ======= ========== ========= ========== ==========
+1       15.4 dB   19.7 dB 21.6 dB    6.96 dB   3.43 dB    -12.2 dB
+2       16.8 dB   19.9 dB 20.2 dB    7.04 dB   3.51 dB    -10.9 dB
+3       16.6 dB   19.6 dB 20.4 dB    7.05 dB   3.46 dB    -12.0 dB
+======= ========= ======= ========== ========= ========== ==========
+
+Attempt 3 is the committed design (results table above). Over all five
+corners S21 at 82 GHz spans 16.6 to 20.4 dB, 3.9 dB against 7.8 dB before.
+Over the band the least S21 at slow_hot rose from 14.4 to 15.6 dB and the
+greatest at fast_cold fell from 24.6 to 22.7 dB.
+
+NF at slow_hot is 7.05 dB, a little above the 7 dB we aimed for. With Lp at
+51.4 pH it is 6.98 dB, but S11 from 75 to 92 GHz then rises to -9.7 dB at
+tt and fast_hot, so we kept 50 pH and the stretch row.
+
+Stage 3 now carries 7.5 mA at tt and 5.9 mA at fast_cold, lower than
+before, because its 150 pH emitter coil drops about 40 mV at DC. Its gain
+is near 0 dB, and it remains the buffer that holds the output P1dB near
+-1 dBm at fast_cold.
+
+Receiver with this LNA
+----------------------
+
+Every core extracted, with the mixer core as committed, from
+``signoff sim signoff/receiver.toml rx rx_full --corner CORNER``:
+
+=========== ============== ================== ==============
+Corner      conversion     conversion gain    compression
+            gain (rx)      at -25 dBm         at -25 dBm
+=========== ============== ================== ==============
+slow_hot    13.66 dB       13.34 dB           0.32 dB
+tt          19.14 dB       18.46 dB           0.68 dB
+fast_cold   20.22 dB       19.21 dB           1.01 dB
+=========== ============== ================== ==============
+
+Before the feedback these were 12.02, 20.22 and 24.50 dB with 2.46 dB of
+compression at fast_cold. The compression row (at most 1 dB) is still
+missed by 0.01 dB at fast_cold. The LNA itself compresses by 0.16 dB there,
+so the rest is the mixer chain.
+
+A coil set centred 0.15 dB lower (S21 16.51 and 20.28 dB at slow_hot and
+fast_cold) gave 13.52, 19.02 and 20.22 dB with 1.01 dB of compression at
+fast_cold. In the receiver the LNA drives the balun, not 50 ohm, and its
+gain there at fast_cold did not move, so we kept the coils above.
+
+Feedback capacitor plate
+------------------------
+
+The first drawing of attempt 3 put the bottom plate of the feedback
+capacitor on b2, which added 5.6 fF there. S21 was 16.6, 20.6 and 21.1 dB
+before any retuning. With the top plate on b2 and the same coils it was
+16.8, 20.9 and 21.3 dB, so the plates were swapped.
+
+Feedback wiring after extraction
+--------------------------------
+
+Attempt 3 predicted 17.1, 19.5 and 19.9 dB (2.8 dB of spread over all five
+corners) on the first drawing's parasitics. The drawn feedback path adds a
+track for f2 (5 fF), the capacitor plate at b2 and 0.9 fF from c1 to f2.
+After retuning the feedback resistor, the capacitor and the coils on the
+extracted core, the spread is 3.9 dB.
+
 Supply decoupling
 -----------------
 
@@ -182,8 +308,8 @@ Reversed secondary on the drawn core
 ------------------------------------
 
 With the drawn core and the coils above, the reversed secondary of the
-fault test gives S11 of -1.8 dB at tt, -6.8 dB at slow_hot and +2.2 dB at
-fast_cold, where mu falls to -1.9 (scratch copies of the testbench,
+fault test gives S11 of -1.9 dB at tt, -7.0 dB at slow_hot and +1.9 dB at
+fast_cold, where mu falls to -1.5 (scratch copies of the testbench,
 extracted core). The positive feedback now overcomes the input loss at the
 fast corner, so the fault fails the mu row there as well as the s11 rows.
 
