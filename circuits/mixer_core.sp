@@ -14,14 +14,14 @@ xr2b e2b gnd gnd rsil w=2e-6 l=11.5e-6 b=0
 * RF BALUN TUNING
 * The balun couples at only 0.6, so both windings are tuned and the match
 * comes from the coupled pair of resonators. The termination sets the real part
-* near 250 ohm differential. It is rsil, so the voltage at the bases falls at
+* near 230 ohm differential. It is rsil, so the voltage at the bases falls at
 * the fast corners, where the lower pair's degeneration voltage is least, and
 * rises at slow_hot, where the chain gain is least. The caps are sized with
 * the drawn wiring.
 xc11 rf gnd cap_cmim w=2.4e-6 l=2.4e-6 $ 9 fF, the least with a legal top plate
 xc12 rfp rfn cap_cmim w=5.2e-6 l=5.2e-6 $ 41 fF, centres the match at 82 GHz
-xr11 rfp rfct gnd rsil w=0.5e-6 l=8e-6 b=0 $ 126 ohm at tt, 95 ohm at fast_cold, 166 ohm at slow_hot
-xr12 rfn rfct gnd rsil w=0.5e-6 l=8e-6 b=0
+xr11 rfp rfct gnd rsil w=0.5e-6 l=7.3e-6 b=0 $ 116 ohm at tt, about 88 ohm at fast_cold and 153 ohm at slow_hot
+xr12 rfn rfct gnd rsil w=0.5e-6 l=7.3e-6 b=0
 
 * LO BALUN TUNING
 * The drawn lop and lon buses carry the secondary's tuning capacitance.

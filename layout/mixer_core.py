@@ -307,7 +307,7 @@ vbar("Metal3", px, py, RFN_Y, 0.4)
 
 hbar("Metal2", 79.0, 108.0, RFCT_Y, 0.8)
 for origin, bus in ((78.0, "rfp"), (84.0, "rfn")):
-    resistor = canvas.place("rsil", {"w": "0.5u", "l": "8u", "b": 0}, origin, LOWER_Y - 18.0)
+    resistor = canvas.place("rsil", {"w": "0.5u", "l": "7.3u", "b": 0}, origin, LOWER_Y - 18.0)
     low, high = pin_boxes(resistor, "Metal1")
     x = high.center().x
     if bus == "rfp":

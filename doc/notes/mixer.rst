@@ -206,9 +206,11 @@ Balun tuning with the drawn wiring
 LNA gain set by the supply network
   Adding the core's 2 pF supply capacitor raised the LNA's S21 at fast_cold
   from 25.0 to 31.0 dB in a copy of the lna bench with an ideal capacitor on
-  its vcc, and the receiver gain followed. The LNA's gain depends on the
-  impedance of the shared VCC at 82 GHz, so the lna bench must see the other
-  cores' decoupling.
+  its vcc, on an LNA whose load coils still returned straight to VCC. Once
+  every LNA load coil returned to its own decoupled node (see the LNA notes),
+  the same copy of the lna bench with the drawn LNA and bias cores gave
+  22.73, 22.72 and 22.73 dB at fast_cold with 1 fF, 2 pF and 10 pF added on
+  vcc, so the LNA no longer depends on the other cores' decoupling.
 
 Gain attempts
 -------------
@@ -299,6 +301,24 @@ We kept the third. Both targets are missed. The best of the three takes
 6 dB at fast_cold against slow_hot. That is the replica's emitter voltage
 in ``bias_core`` or a lower LNA gain at fast_cold, and neither is in this
 core. At slow_hot the quad and the buffer reading take most of the 0.75 dB.
+
+Termination for the receiver's compression row
+-----------------------------------------------
+
+With the LNA's spread narrowed, the receiver compressed 1.01 dB at -25 dBm at
+fast_cold against the project row's 1 dB, with the 126 ohm termination. We
+shortened the two termination rsil from 8 to 7.3 um (116 ohm at tt), which
+lowers the drive at the lower-pair bases by about 0.5 dB at every corner.
+With every core extracted (``signoff sim signoff/receiver.toml rx rx_full``):
+
+=========  ===================  ===================  =================
+Corner     conversion gain      compression          least quad VCE
+           126 / 116 ohm (dB)   126 / 116 ohm (dB)   116 ohm (V)
+=========  ===================  ===================  =================
+slow_hot   13.66 / 13.51        0.32 / 0.31          0.26
+tt         19.14 / 18.88        0.68 / 0.64          0.33
+fast_cold  20.22 / 19.88        1.01 / 0.94          0.46
+=========  ===================  ===================  =================
 
 Open items
 ----------
