@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # signoff runs the post scripts with this PATH, so they see the venv's python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest layout layout-png signoff bench clean
+.PHONY: setup run test pytest layout extract layout-png signoff bench clean
 
 setup: $(VENV)/.installed
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-run: setup
+run: setup extract
 	signoff sim $(CONFIG) rx --corner tt
 
 test: pytest signoff
@@ -29,6 +29,12 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/layout
 	klayout -zz -rd output=$@ -r $<
 
+# the drawn cores' netlists that every bench includes
+extract: $(CORES:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds circuits/%.sp
+	signoff extract signoff/$*.toml $*
+
 # the committed pictures of the drawn cores
 layout-png: $(CORES:%=doc/layout/%.png)
 
@@ -39,7 +45,7 @@ doc/layout/%.png: build/layout/%.gds layout/snapshot.py
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extract
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 	@status=0; for config in $(CORES:%=signoff/%.toml) $(CONFIG); do \
@@ -49,7 +55,7 @@ signoff: setup layout
 # one bench at one corner while designing: make bench BENCH=lna CORNER=tt
 BENCH ?= lna
 CORNER ?= tt
-bench: setup
+bench: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

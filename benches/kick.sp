@@ -1,4 +1,5 @@
 kick: ring-down of the receiver after a short pulse into rfin, LO held at its DC bias
+.include cores.sp
 .include ../circuits/rx.sp
 
 * SUPPLY

@@ -1,7 +1,7 @@
 LNA between 50 ohm ports: S-parameters, noise and stage-1 current
 
+.include cores.sp
 .include ../circuits/passives.sp
-.include ../circuits/bias_core.sp
 .include ../circuits/lna.sp
 
 * SUPPLY

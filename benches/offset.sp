@@ -1,4 +1,5 @@
 offset: mixer differential DC offset, LO source at 0 V, RF input terminated
+.include cores.sp
 .include ../circuits/rx.sp
 
 * SUPPLY

@@ -1,4 +1,5 @@
 rx: receiver conversion gain and supply power, RF 82 GHz at -40 dBm, LO 81 GHz at 0 dBm
+.include cores.sp
 .include ../circuits/rx.sp
 
 * SUPPLY

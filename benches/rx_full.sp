@@ -1,4 +1,5 @@
 rx_full: collector-emitter extremes of every HBT and compression, RF 82 GHz at -25 dBm, LO 81 GHz at 0 dBm
+.include cores.sp
 .include ../circuits/rx.sp
 
 * The supply and the RF level are parameters, so later runs can move them with alterparam.

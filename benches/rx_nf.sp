@@ -1,9 +1,8 @@
 rx_nf: receiver DSB noise figure estimate, LNA noise and gain, mixer noise with the quad frozen, mixer gain from a transient
+.include cores.sp
 .include ../circuits/passives.sp
-.include ../circuits/bias_core.sp
 .include ../circuits/lna.sp
 .include ../circuits/mixer.sp
-.include ../circuits/ifbuf_core.sp
 
 * SUPPLY
 * The IP is fed through a bond wire, modelled as 0.5 nH and 0.2 ohm from the

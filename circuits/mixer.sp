@@ -1,5 +1,3 @@
-.include mixer_core.sp
-
 * The frozen-quad noise bench builds its own RF path with this balun.
 .param rf_balun_l=66p
 

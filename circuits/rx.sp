@@ -1,8 +1,6 @@
 .include passives.sp
-.include bias_core.sp
 .include lna.sp
 .include mixer.sp
-.include ifbuf_core.sp
 
 .subckt rx vcc gnd rfin loin ifp ifn iref
 
