@@ -8,8 +8,9 @@ showed it, its severity, the fix taken into the circuits and benches, and the
 run that now covers it. R11 and R12 came from a second reading
 of the plan and were each shown by a short simulation before they were fixed.
 
-Runs named ``CI`` are the benches of ``signoff run signoff/receiver.toml``;
-their figures are in the README's results table.
+Runs named ``CI`` are the benches of ``signoff run signoff/receiver.toml``
+with every core drawn and extracted, unless a row names another
+configuration. Their figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +28,13 @@ their figures are in the README's results table.
        rms across the loads, and about half of 40 samples miss 20 mV.
      - high
      - Each quad device is six separate Nx = 1 instances, each with its own
-       141 ohm emitter resistor (about 40 mV at balance) bypassed by 100 fF.
-       Two instances were not enough, because the area draw also scales each
-       instance's emitter resistance. The load drop stays at or below 0.35 V.
-       No current bleed, because the quad's DC current would then cap the
-       signal current and the compression point.
+       112 ohm rppd emitter resistor (31 mV at balance). Two instances were
+       not enough, because the area draw also scales each instance's emitter
+       resistance. The load drop stays at or below 0.35 V. No current bleed,
+       because the quad's DC current would then cap the signal current and
+       the compression point.
      - ``offset`` bench, row offset_yield, 40 fixed-seed samples at slow_cold:
-       40 within 20 mV, 5.5 mV rms, worst -15.4 mV (CI, schematic)
+       40 within 20 mV, 7.1 mV rms, worst 15.2 mV (CI, extracted)
    * - R2
      - Conversion gain budget. Voltage gains were added after a 50 ohm power
        gain and the 3 dB between the 50 ohm source and the 100 ohm IF load
@@ -41,41 +42,44 @@ their figures are in the README's results table.
      - high
      - Budget written in the row's own terms: LNA S21 21 dB and a receiver
        conversion gain near 17 dB at typical.
-     - ``rx`` bench, rows function_tt and conversion_gain. 18.28 dB at tt,
-       but 4.74 dB at slow_hot, which stands in the pending list (CI,
-       schematic)
+     - ``rx`` bench, rows function_tt and conversion_gain. 18.88 dB at tt
+       and 13.51 dB at slow_hot, the least (CI, extracted)
    * - R3
      - Input DC path. The pad node, the stage-1 base and the primary shared
        one node, so the 50 ohm source at 0 V held the base near ground and
        stage 1 was off.
      - high
      - cap_cmim DC blocks at the LNA input and output, pad to ground.
-     - ``lna`` bench figure ic1_ma, 4.5 to 5.1 mA over the corners, project
-       row stage1_current, rows s11 and nf_lna (CI, schematic)
+     - ``lna`` bench figure ic1_ma, 4.41 to 5.03 mA over the corners,
+       project row stage1_current, rows s11 and nf_lna (CI, extracted)
    * - R4
      - An HBT sinking vcas or vblo, held 0.1 to 0.2 V below VCC, sees 1.7 to
        1.86 V at 1.98 V.
      - high
-     - vcas and vblo come from rppd dividers with no HBT under them. The bias
-       core is in the VCE check.
-     - ``rx_full`` bench, row vce_max over all 38 npn13G2 instances of the
-       receiver, bias core included. At most 1.44 V, at fast_cold (CI,
-       schematic)
+     - vcas comes from an rppd divider with no HBT under it. vblo is VCC less
+       an rppd drop (R15), and the sink that draws it sits under a second
+       rppd, so it sees at most 1.05 V at 1.98 V. The bias core is in the VCE
+       check.
+     - ``rx_full`` bench, row vce_max over the 41 conducting npn13G2
+       instances of the receiver, bias core included. At most 1.21 V, at
+       fast_cold (CI, extracted)
    * - R5
      - IF buffer sinks at slow_cold. With the emitters at 0.37 V the sinks had
        0.32 V of VCE and the follower clipped at -25 dBm.
      - medium
      - Buffer AC-coupled from the mixer, bases near VCC - 0.1 V, sinks of
        Nx 4 or more.
-     - ``rx_full`` figure vce_min_v at the corner supply, 0.35 V at slow_cold
-       and the least device a quad switch (CI). The compression point on the
-       model is not built yet and stands in the pending list.
+     - ``rx_full`` figure vce_min_v at the corner supply, 0.33 V at slow_cold
+       and the least device a quad switch (CI, extracted). Project row
+       compression. The compression point on the model is not built yet and
+       stands in the pending list.
    * - R6
      - Mixer lower pair at slow_cold had 0.40 V of VCE at DC, near saturation
        at the -25 dBm peak.
      - medium
-     - vblo about 75 mV below VCC, lower pair Nx of 4 or more.
-     - ``rx_full`` figure vce_min_v (CI)
+     - vblo 77 mV below VCC at slow_cold, lower pair Nx of 4 per side.
+     - ``rx_full`` figure vce_min_v, whose least device is a quad switch at
+       every corner (CI, extracted)
    * - R7
      - A DC level on the LO port cannot cross the LO balun, so ``.noise`` saw
        the balanced quad, whose conversion gain is zero.
@@ -110,19 +114,123 @@ their figures are in the README's results table.
      - high
      - ``rx_full`` holds the supply at 1.98 V at every corner and keeps the
        corner's process and temperature. The locked row is unchanged.
-     - ``rx_full`` second run at every corner, project row vce_supply on the
-       printed supply. 1.17 V at slow_cold, 1.44 V at fast_cold (CI,
-       schematic)
+     - ``rx_full`` run at 1.98 V at every corner, project row vce_supply on
+       the printed supply. 1.20 V at slow_cold, 1.21 V at fast_cold (CI,
+       extracted)
    * - R12
      - A 100 uA reference cannot set the stage currents through npn mirrors.
        Into an Nx = 1 reference it gives 0.41 to 0.45 mA in the Nx = 4 stage-1
        device at tt, slow_cold, slow_hot and fast_hot (one-device run), where
        4.5 mA is needed, and an npn-only mirror cannot multiply it up.
      - high
-     - iref is 2.1 mA, split by an rsil ratio into a plain Nx = 1 reference at
-       the signal devices' density and an Nx = 1 replica of one lower-pair
-       emitter with its scaled emitter resistor. Stage currents then follow
-       emitter ratios at every temperature.
-     - ``lna`` figure ic1_ma with project row stage1_current (4.5 to 5.1 mA),
-       ``rx`` figure iref_margin_v with project row iref_headroom (at least
-       0.63 V, at slow_cold) (CI, schematic)
+     - iref is 2.1 mA. It flows through a 50 ohm rsil into a plain Nx = 1
+       reference at the signal devices' density, and an Nx = 1 replica of
+       one lower-pair emitter, with its scaled emitter resistor, mirrors from
+       the iref node. Stage currents then follow emitter ratios at every
+       temperature.
+     - ``lna`` figure ic1_ma with project row stage1_current (4.41 to
+       5.03 mA), ``rx`` figure iref_margin_v with project row iref_headroom
+       (at least 0.62 V, at slow_cold) (CI, extracted)
+   * - R13
+     - Gain over corners. The first cut gave 18.3 dB of conversion gain at
+       tt, 4.7 dB at slow_hot and 29.5 dB at fast_cold. LNA S21 at slow_hot
+       was 9 to 12 dB below tt from 75 to 120 GHz alike, so the loss was
+       device gain and not tank detuning. Small capacitive taps into the next
+       base divided by a capacitance that follows fT.
+     - high
+     - Interstages are single tanks through MIM DC blocks, damped by rppd.
+       Stage 2 has shunt feedback that loads stage 1 harder at the fast
+       corners. The stage-2 and stage-3 bias follows absolute temperature and
+       the rppd sheet resistance. The mixer's load and degeneration are both
+       rsil, and its RF termination is rsil, so the drive falls at the fast
+       corners.
+     - ``rx`` at every corner, rows conversion_gain and function_tt: 13.51 dB
+       at slow_hot to 19.88 dB at fast_cold, 6.4 dB of spread (CI,
+       extracted). The schematic misses at slow_hot (10.19 dB), because the
+       LNA is tuned to its drawn wiring
+   * - R14
+     - The mixer chain had no corner budget of its own. Balun, mixer and
+       buffer from 50 ohm moved -3.3 and +2.4 dB against tt in the first cut.
+     - high
+     - Block runs at every corner found the slow_hot loss in the lower pair
+       (rsil degeneration against an rppd load, 2.2 dB), the quad (0.7 dB)
+       and the buffer (0.3 dB). Load and degeneration are now one material.
+     - ``rx_nf`` figure cg_mix_db at every corner: -2.19 dB at slow_hot,
+       -0.84 dB at tt, -0.48 dB at fast_cold (CI, extracted). The drawn core
+       costs about 2 dB against its schematic, mostly at the lower-pair
+       collectors
+   * - R15
+     - With vblo a fixed fraction of VCC, the quad's least VCE fell with VBE,
+       to 0.065 V at fast_cold in the first cut.
+     - high
+     - vblo is VCC less the drop of a degenerated sink current, so
+       VCC - vblo = 0.58 VCC - VBE and the quad and lower-pair headroom
+       depend on VCC alone. The sink sits under a further rppd, so it sees at
+       most 1.05 V at 1.98 V, which keeps the intent of R4.
+     - ``rx_full`` figure quad_vce_min_v at every corner: at least 0.256 V, at
+       slow_hot, and 0.455 V at fast_cold (CI, extracted); project row
+       compression
+   * - R16
+     - A resistively matched stage 3 could not deliver the LNA output at
+       -25 dBm with fast_cold gain, so either the VCE row or the input
+       compression would fail.
+     - high
+     - The LNA's fast_cold gain fell from 31 to 20.4 dB. Stage 3 has no
+       resistive output match. A one-device transient puts the LNA output
+       P1dB near -1 dBm at fast_cold, 4 dB above its output at -25 dBm.
+     - Project row compression, at most 0.94 dB, at fast_cold (CI,
+       extracted); vce_max at most 1.21 V. The model's p1db row is not built
+   * - R17
+     - Stability was shown only with an ideal supply. With the 0.5 nH bond
+       wire in every bench and no decoupling in the cores, the lna bench gave
+       a least mu of 0.024 at tt.
+     - medium
+     - Every LNA load coil returns to its own node, decoupled by 1 pF and fed
+       through 3.5 ohm. The mixer and buffer cores decouple their own supply,
+       and the bias core holds a 30 pF bulk capacitor in four units, each
+       damped by a 16 ohm rppd. A 4 ps pulse into rfin checks that the
+       receiver rings down.
+     - Row mu_lna: at least 1.0091, at 1 GHz, at fast_cold (CI, extracted).
+       Project row settling: at most -83.0 dB, at fast_hot (CI, extracted)
+   * - R18
+     - At two instances per quad device the offset formula gives 8.8 mV rms
+       against an 8 mV budget.
+     - medium
+     - Six instances per quad device with their own emitter resistors, kept
+       in the drawn common-centroid quad.
+     - Row offset_yield, 40 of 40 within 20 mV, 7.1 mV rms (CI, extracted);
+       the mixer core's project row offset_sigma holds the 8 mV budget
+
+Cases found while drawing the cores
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - A core's own configuration simulated the other three cores from their
+       schematics. The LNA's coils are tuned to its drawn wiring, which adds
+       12 to 21 fF to each RF node, so on its schematic the LNA gave 6.5 dB
+       less S21 at slow_hot and the IF buffer core's conversion_gain row read
+       10.04 dB at slow_hot.
+     - high
+     - Every bench includes the four cores as drawn, extracted by
+       ``make extract``. A configuration replaces each core that it lists
+       with its own extraction, so every configuration simulates every core
+       as drawn.
+     - ``signoff run signoff/ifbuf_core.toml``, row conversion_gain, 13.51 dB
+       at slow_hot (CI, extracted)
+   * - R20
+     - The mixer's extracted netlist keeps each drawn quad dummy as one npn
+       with collector, base and emitter on gnd, and the VCE check read 0 V
+       from it.
+     - low
+     - ``rx_full`` leaves out every HBT whose collector and emitter share a
+       net, which a dummy always does.
+     - ``rx_full`` figure vce_min_v; a test with a shorted dummy

@@ -2,13 +2,10 @@ Receiver and bias design notes
 ==============================
 
 The receiver is the LNA, the mixer with its baluns and the IF buffer, biased
-from one reference current. The bias core splits iref (2.1 mA) between two
-Nx = 1 references through rsil resistors. One is a plain diode at 1.2 mA per
-emitter, the density of every LNA stage and of the buffer sinks. The other is
-a replica of one lower-pair emitter of the mixer with four of its 22 ohm
-emitter resistors in series (0.85 mA). vcas and vblo come from rppd dividers.
-The failures below were met while putting the blocks together, each with its
-cause and fix.
+from one reference current. The bias core and its lines are described in the
+bias notes. Every bench feeds VCC through a 0.5 nH, 0.2 ohm bond wire and
+includes the four cores as drawn. The failures below were met while putting
+the blocks together, each with its cause and fix.
 
 100 uA reference
 ----------------
@@ -67,13 +64,68 @@ Plot names after several analyses
 Gain collapse at slow_hot
 -------------------------
 
-- The receiver gives 18.3 dB at tt but 4.7 dB at slow_hot, and the LNA noise
-  figure rises to 8.15 dB. With each factor alone, against the LNA S21 of
-  22.3 dB at tt, wcs HBTs cost 5.5 dB, 85 C costs 2.8 dB, wcs MIM 1.0 dB and
-  1.62 V 0.7 dB. Together the LNA falls to 12.3 dB and the mixer loses a
-  further 3.2 dB.
-- Cause: the device capacitance and transit time are part of three narrow
-  interstage tanks, so a slow corner both lowers fT and detunes the tanks.
-  fast_cold shows the other side, 29.5 dB of conversion gain.
-- Not fixed in this first cut, which was sized at typical. The rows
-  conversion_gain and nf_lna stand in the pending list with these figures.
+- The first cut gave 18.3 dB of conversion gain at tt but 4.7 dB at
+  slow_hot, and 29.5 dB at fast_cold. With each factor alone, against the LNA
+  S21 of 22.3 dB at tt, wcs HBTs cost 5.5 dB, 85 C 2.8 dB, wcs MIM 1.0 dB and
+  1.62 V 0.7 dB.
+- Cause: device gain, not detuning. LNA S21 at slow_hot was 9 to 12 dB below
+  tt from 75 to 120 GHz alike. npn13G2 fT at the stage density falls from
+  314 GHz at tt to 237 GHz with wcs devices at 85 C, and the small capacitive
+  taps into each next base divided by a capacitance that follows fT.
+- Fix: gain set by ratios in each block (LNA, mixer and bias notes). With
+  every core extracted the conversion gain is 13.51 dB at slow_hot, 18.88 dB
+  at tt and 19.88 dB at fast_cold (CI).
+
+Oscillation through the bond wire
+---------------------------------
+
+- With the bond wire added to every bench and no decoupling in the cores,
+  ``signoff sim signoff/receiver.toml lna --corner tt`` gave a least mu of
+  0.024, an NF of 7.03 dB, and the receiver 24.0 dB of conversion gain with
+  7.3 dB of compression at -25 dBm. The stages shared VCC through an
+  impedance of tens of ohms at 82 GHz.
+- Fix: every LNA load coil returns to its own decoupled node fed through
+  3.5 ohm, the mixer and buffer cores decouple their own supply, and the bias
+  core holds a 30 pF bulk capacitor whose resonance with the bond wire is
+  damped by rppd. mu is now at least 1.009 at every corner and a pulse into
+  rfin rings down by more than 80 dB within 2.4 ns.
+- A copy of the lna bench with 1 fF, 2 pF and 10 pF added on vcc gave 22.73,
+  22.72 and 22.73 dB of S21 at fast_cold, so the LNA no longer depends on what
+  else decouples the supply.
+
+Receiver compression at fast_cold
+---------------------------------
+
+- The project row compression (at most 1 dB between -40 and -25 dBm) read
+  2.46 dB at fast_cold once the LNA and mixer were drawn. The mixer's lower
+  pair ran out of input range, because the 400 ohm RF termination raised its
+  base drive and the LNA gave 22.7 dB there.
+- Fix: the LNA's spread was narrowed (20.4 dB at fast_cold), the RF
+  termination became rsil, whose value falls at the fast corners, and was
+  then shortened to 116 ohm at tt. Compression is now at most 0.94 dB, at
+  fast_cold (CI, extracted). Each step is in the LNA and mixer notes.
+- The -40 dBm reading could hold a residue of the LO start-up in the 1 GHz
+  bin. A copy of the rx bench at fast_cold with the RF source at zero gave an
+  IF bin 50 dB under the -40 dBm signal (cg_db of -30.1 dB against 19.9 dB),
+  which moves the figure by less than 0.03 dB.
+
+Core configurations with schematic neighbours
+---------------------------------------------
+
+- Each core's configuration first simulated the other three cores from
+  their schematics. The IF buffer core's conversion_gain row then read
+  10.04 dB at slow_hot against 13.51 dB in the receiver, because the LNA's
+  coils are tuned to its drawn wiring (12 to 21 fF on each RF node) and its
+  schematic gives 6.5 dB less S21 at slow_hot.
+- Fix: every bench includes the four drawn cores, extracted by
+  ``make extract``. A configuration replaces each core that it lists with its
+  own extraction, so every configuration sees every core as drawn. The
+  schematic figures in the README come from ``--schematic`` runs and show the
+  detuned LNA.
+
+Quad dummies in the VCE check
+-----------------------------
+
+- With the mixer core extracted, rx_full's least VCE read 0 V. The extraction
+  keeps each quad dummy as one npn with collector, base and emitter on gnd.
+- Fix: rx_full leaves out every HBT whose collector and emitter share a net.
