@@ -2,41 +2,19 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from draw import Canvas  # noqa: E402
+from draw import Canvas, Channel  # noqa: E402
 
 canvas = Canvas("bias_core")
 
 # Devices sit in one row with their origins on y = 0, the capacitors in a row
 # above, and every net runs on its own Metal3 track in the channel between.
-# Pins reach their track on Metal1 from above the devices and on Metal4 from
-# below them, and capacitor plates come down on Metal5 or TopMetal1, so a
-# vertical only ever lands on its own track.
 
 # CHANNEL
 NETS = ["vcc", "gnd", "iref", "vbe", "ptat", "em1", "vb1", "vb23", "vbif", "vbm",
         "vcas", "vgam", "sink", "es", "vblo"]
 PORTS = ["vcc", "gnd", "iref", "vb1", "vb23", "vcas", "vbm", "vblo", "vbif"]
-CHANNEL_Y = 16.0
-PITCH = 1.6
-track = {net: CHANNEL_Y + PITCH * index for index, net in enumerate(NETS)}
-width = {net: 1.0 if net in ("vcc", "gnd") else 0.6 for net in NETS}
-reach = {net: [] for net in NETS}
-
-
-def up_metal1(net, x, y):
-    """Metal1 from a pin at (x, y) up to the net's track."""
-    canvas.vwire("Metal1", x, y, track[net], 0.3)
-    canvas.via("Metal1", "Metal3", x, track[net], 1, 2)
-    reach[net].append(x)
-
-
-def up_metal4(net, x, y, bottom="Metal1"):
-    """A stack from the pin at (x, y) to Metal4, then Metal4 up to the track."""
-    canvas.via(bottom, "Metal4", x, y, 1, 1)
-    overlap = 0.15 if track[net] > y else -0.15
-    canvas.vwire("Metal4", x, y - overlap, track[net], 0.4)
-    canvas.via("Metal3", "Metal4", x, track[net], 1, 2)
-    reach[net].append(x)
+channel = Channel(canvas, NETS, PORTS, 16.0, wide=("vcc", "gnd"))
+up_metal1, up_metal4 = channel.up_metal1, channel.up_metal4
 
 
 def npn(x, collector, base, emitter):
@@ -59,20 +37,6 @@ def resistor(kind, x, w, length, top=None, bottom=None):
     if bottom:
         up_metal4(bottom, x + w / 2 + offset, low.center().y)
     return low, high
-
-
-def capacitor(x, y, side, plus, minus=None):
-    """cmim with its bottom edge at y; the plates come down to their tracks."""
-    canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    plus_x = x + side / 2 - 2.5
-    canvas.vwire("TopMetal1", plus_x, track[plus], y + 1.5, 2.0)
-    canvas.via("Metal3", "TopMetal1", plus_x, track[plus], 1, 1)
-    reach[plus].append(plus_x)
-    if minus:
-        minus_x = x + side / 2 + 2.5
-        canvas.vwire("Metal5", minus_x, track[minus], y + 0.5, 1.0)
-        canvas.via("Metal3", "Metal5", minus_x, track[minus], 1, 2)
-        reach[minus].append(minus_x)
 
 
 # REFERENCE AND REPLICA
@@ -114,16 +78,16 @@ for x in (-6.0, 85.0):
     up_metal1("gnd", x, 0.0)
 
 # LINE CAPACITORS
-CAP_Y = track[NETS[-1]] + 4.0
+CAP_Y = channel.top + 4.0
 for index, net in enumerate(["iref", "vbe", "ptat", "vcas", "vblo"]):
-    capacitor(90.0 + 36.0 * index, CAP_Y, 30, net, "gnd")
+    channel.capacitor(90.0 + 36.0 * index, CAP_Y, 30, net, "gnd")
 
 # BULK SUPPLY CAPACITOR
 # Each unit's damping resistor stands on its side beside the unit. One pin
 # joins the bottom plate on Metal5 and the other drops to gnd on Metal4.
 for index in range(4):
     x = 270.0 + 82.0 * index
-    capacitor(x, CAP_Y, 70, "vcc")
+    channel.capacitor(x, CAP_Y, 70, "vcc")
     damping = canvas.place("rppd", {"w": "14.3u", "l": "0.61u", "b": 0}, x + 75.0, CAP_Y + 20.0, rotation=90)
     plate, drop = sorted(canvas.pins(damping)["Metal1"], key=lambda box: box.left)
     middle = plate.center().y
@@ -132,12 +96,6 @@ for index in range(4):
     up_metal4("gnd", drop.center().x, middle)
 
 # TRACKS AND PORTS
-left_edge = -9.0
-for net in NETS:
-    start = left_edge if net in PORTS else min(reach[net]) - 1.0
-    canvas.hwire("Metal3", start, max(reach[net]) + 1.0, track[net], width[net])
-    if net in PORTS:
-        half = width[net] / 2
-        canvas.port("Metal3", net, left_edge, track[net] - half, left_edge + 1.5, track[net] + half)
+channel.finish(-9.0)
 
 canvas.write(output)  # noqa: F821

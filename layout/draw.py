@@ -103,3 +103,63 @@ class Canvas:
         self.layout.write(path)
         box = self.top.dbbox()
         print(f"{self.top.name}: {box.width():.2f} x {box.height():.2f} um, written to {path}")
+
+
+class Channel:
+    """A channel of horizontal Metal3 tracks, one a net, above a row of devices.
+
+    Pins reach their track on Metal1 from above the devices and on Metal4 from
+    below them, and capacitor plates come down on Metal5 or TopMetal1, so a
+    vertical only ever lands on its own track.
+    """
+
+    PITCH = 1.6
+
+    def __init__(self, canvas, nets, ports, bottom, wide):
+        self.canvas = canvas
+        self.nets = nets
+        self.ports = ports
+        self.track = {net: bottom + self.PITCH * index for index, net in enumerate(nets)}
+        self.width = {net: 1.0 if net in wide else 0.6 for net in nets}
+        self.reach = {net: [] for net in nets}
+
+    @property
+    def top(self):
+        return self.track[self.nets[-1]]
+
+    def up_metal1(self, net, x, y):
+        """Metal1 from a pin at (x, y) up to the net's track."""
+        self.canvas.vwire("Metal1", x, y, self.track[net], 0.3)
+        self.canvas.via("Metal1", "Metal3", x, self.track[net], 1, 2)
+        self.reach[net].append(x)
+
+    def up_metal4(self, net, x, y, bottom="Metal1"):
+        """A stack from the pin at (x, y) to Metal4, then Metal4 up to the track."""
+        self.canvas.via(bottom, "Metal4", x, y, 1, 1)
+        overlap = 0.15 if self.track[net] > y else -0.15
+        self.canvas.vwire("Metal4", x, y - overlap, self.track[net], 0.4)
+        self.canvas.via("Metal3", "Metal4", x, self.track[net], 1, 2)
+        self.reach[net].append(x)
+
+    def capacitor(self, x, y, side, plus, minus=None):
+        """cmim with its bottom edge at y; the plates come down to their tracks."""
+        self.canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+        plus_x = x + side / 2 - 2.5
+        self.canvas.vwire("TopMetal1", plus_x, self.track[plus], y + 1.5, 2.0)
+        self.canvas.via("Metal3", "TopMetal1", plus_x, self.track[plus], 1, 1)
+        self.reach[plus].append(plus_x)
+        if minus:
+            minus_x = x + side / 2 + 2.5
+            self.canvas.vwire("Metal5", minus_x, self.track[minus], y + 0.5, 1.0)
+            self.canvas.via("Metal3", "Metal5", minus_x, self.track[minus], 1, 2)
+            self.reach[minus].append(minus_x)
+
+    def finish(self, left_edge):
+        """Every track from its leftmost to its rightmost drop; ports run to the left edge."""
+        for net in self.nets:
+            start = left_edge if net in self.ports else min(self.reach[net]) - 1.0
+            self.canvas.hwire("Metal3", start, max(self.reach[net]) + 1.0, self.track[net], self.width[net])
+            if net in self.ports:
+                half = self.width[net] / 2
+                self.canvas.port("Metal3", net, left_edge, self.track[net] - half,
+                                 left_edge + 1.5, self.track[net] + half)

@@ -2,40 +2,18 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from draw import Canvas  # noqa: E402
+from draw import Canvas, Channel  # noqa: E402
 
 canvas = Canvas("ifbuf_core")
 
 # Devices sit in one row with their origins on y = 0, the capacitors in a row
 # above, and every net runs on its own Metal3 track in the channel between.
-# Pins reach their track on Metal1 from above the devices and on Metal4 from
-# below them, and capacitor plates come down on Metal5 or TopMetal1, so a
-# vertical only ever lands on its own track.
 
 # CHANNEL
 NETS = ["outp", "vcc", "outn", "gnd", "bp", "bb", "bn", "sp", "vbif", "sn", "inp", "inn"]
 PORTS = ["vcc", "gnd", "inp", "inn", "outp", "outn", "vbif"]
-CHANNEL_Y = 11.0
-PITCH = 1.6
-track = {net: CHANNEL_Y + PITCH * index for index, net in enumerate(NETS)}
-width = {net: 1.0 if net in ("vcc", "gnd", "outp", "outn") else 0.6 for net in NETS}
-reach = {net: [] for net in NETS}
-
-
-def up_metal1(net, x, y):
-    """Metal1 from a pin at (x, y) up to the net's track."""
-    canvas.vwire("Metal1", x, y, track[net], 0.3)
-    canvas.via("Metal1", "Metal3", x, track[net], 1, 2)
-    reach[net].append(x)
-
-
-def up_metal4(net, x, y, bottom="Metal1"):
-    """A stack from the pin at (x, y) to Metal4, then Metal4 up to the track."""
-    canvas.via(bottom, "Metal4", x, y, 1, 1)
-    overlap = 0.15 if track[net] > y else -0.15
-    canvas.vwire("Metal4", x, y - overlap, track[net], 0.4)
-    canvas.via("Metal3", "Metal4", x, track[net], 1, 2)
-    reach[net].append(x)
+channel = Channel(canvas, NETS, PORTS, 11.0, wide=("vcc", "gnd", "outp", "outn"))
+up_metal1, up_metal4 = channel.up_metal1, channel.up_metal4
 
 
 def npn(x, nx, collector, base, emitter, collector_taps, base_taps, emitter_taps):
@@ -55,18 +33,6 @@ def resistor(kind, x, w, length, top, bottom):
     centre = x + w / 2
     up_metal1(top, centre, high.center().y)
     up_metal4(bottom, centre if w < 3 else centre + 1.0, low.center().y)
-
-
-def capacitor(x, y, side, plus, minus):
-    """cmim with its bottom edge at y; the plates come down to their tracks."""
-    canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    plus_x, minus_x = x + side / 2 - 2.5, x + side / 2 + 2.5
-    canvas.vwire("TopMetal1", plus_x, track[plus], y + 1.5, 2.0)
-    canvas.via("Metal3", "TopMetal1", plus_x, track[plus], 1, 1)
-    reach[plus].append(plus_x)
-    canvas.vwire("Metal5", minus_x, track[minus], y + 0.5, 1.0)
-    canvas.via("Metal3", "Metal5", minus_x, track[minus], 1, 2)
-    reach[minus].append(minus_x)
 
 
 # FOLLOWERS
@@ -96,21 +62,15 @@ for x in (-6.0, 92.0):
     up_metal1("gnd", x, 0.0)
 
 # CAPACITORS
-CAP_Y = track[NETS[-1]] + 4.0
-capacitor(98.0, CAP_Y, 58, "bp", "inp")
-capacitor(160.0, CAP_Y, 58, "bn", "inn")
-capacitor(222.0, CAP_Y, 20, "bb", "gnd")
-capacitor(246.0, CAP_Y, 20, "sp", "gnd")
-capacitor(270.0, CAP_Y, 20, "sn", "gnd")
-capacitor(294.0, CAP_Y, 40, "vcc", "gnd")
+CAP_Y = channel.top + 4.0
+channel.capacitor(98.0, CAP_Y, 58, "bp", "inp")
+channel.capacitor(160.0, CAP_Y, 58, "bn", "inn")
+channel.capacitor(222.0, CAP_Y, 20, "bb", "gnd")
+channel.capacitor(246.0, CAP_Y, 20, "sp", "gnd")
+channel.capacitor(270.0, CAP_Y, 20, "sn", "gnd")
+channel.capacitor(294.0, CAP_Y, 40, "vcc", "gnd")
 
 # TRACKS AND PORTS
-left_edge = -9.0
-for net in NETS:
-    start = left_edge if net in PORTS else min(reach[net]) - 1.0
-    canvas.hwire("Metal3", start, max(reach[net]) + 1.0, track[net], width[net])
-    if net in PORTS:
-        half = width[net] / 2
-        canvas.port("Metal3", net, left_edge, track[net] - half, left_edge + 1.5, track[net] + half)
+channel.finish(-9.0)
 
 canvas.write(output)  # noqa: F821

@@ -87,8 +87,9 @@ Oscillation through the bond wire
 - Fix: every LNA load coil returns to its own decoupled node fed through
   3.5 ohm, the mixer and buffer cores decouple their own supply, and the bias
   core holds a 30 pF bulk capacitor whose resonance with the bond wire is
-  damped by rppd. mu is now at least 1.009 at every corner and a pulse into
-  rfin rings down by more than 80 dB within 2.4 ns.
+  damped by rppd. mu is now at least 1.009 at every corner, and after a
+  pulse into rfin the peak-to-peak from 2.4 ns on is at least 83 dB under
+  that of the whole response (project row settling).
 - A copy of the lna bench with 1 fF, 2 pF and 10 pF added on vcc gave 22.73,
   22.72 and 22.73 dB of S21 at fast_cold, so the LNA no longer depends on what
   else decouples the supply.
