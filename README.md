@@ -185,5 +185,6 @@ together:
 | `offset` | whole receiver, LO at DC, 40 mismatch samples and the nominal run | 20.8 s |
 | `rx_nf` | LNA noise and gain, mixer noise in two frozen LO states, mixer transient | 74.5 s |
 
-`make test` took 3 min 13 s on eight cores for the five configurations, the
-receiver's fault and the mixer core's fault included.
+`.ci/run` from a clean clone took 3 min 31 s on eight cores (15.4 CPU
+minutes), with the set-up, the layouts, the five configurations and both
+faults.
