@@ -42,13 +42,18 @@ def input_noise_factor(path, temp_c):
     return noise_factor(real_column(data, "inoise_spectrum")[index], temp_c)
 
 
-def if_amplitude(tran_path, par_path):
-    """Differential IF amplitude at f_if, and the bench parameters."""
-    par = read_scalars(par_path, ["rf_vs", "f_if", "t_start", "t_stop", "vcc"])
+def differential_amplitude(tran_path, f_if, t_start, t_stop):
+    """Amplitude of v(outp) - v(outn) at f_if over the window, and the record."""
     tran = read_wrdata(tran_path)
     time = increasing_scale(tran)
     differential = real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
-    amplitude = coherent_amplitude(time, differential, par["f_if"], par["t_start"], par["t_stop"], tran.path)
+    return coherent_amplitude(time, differential, f_if, t_start, t_stop, tran.path), tran
+
+
+def if_amplitude(tran_path, par_path):
+    """Differential IF amplitude at f_if, and the bench parameters."""
+    par = read_scalars(par_path, ["rf_vs", "f_if", "t_start", "t_stop", "vcc"])
+    amplitude, tran = differential_amplitude(tran_path, par["f_if"], par["t_start"], par["t_stop"])
     return amplitude, par, tran
 
 
@@ -97,15 +102,6 @@ def vce_spans(raw_path, devices, t_start, t_stop):
     return spans
 
 
-def if_gain_db(path, rf_vs, f_if, t_start, t_stop):
-    """Conversion gain from a wrdata record of v(outp) and v(outn)."""
-    tran = read_wrdata(path)
-    time = increasing_scale(tran)
-    differential = real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
-    amplitude = coherent_amplitude(time, differential, f_if, t_start, t_stop, tran.path)
-    return conversion_gain_db(amplitude, rf_vs)
-
-
 def rx_full(folder, temp_c, quad):
     """Least VCE and gain at the corner's own supply, largest VCE at 1.98 V, compression against -40 dBm.
 
@@ -129,8 +125,10 @@ def rx_full(folder, temp_c, quad):
                       key=lambda span: span[2])
     highest = max(vce_spans(folder / "rx_full_hv.raw", devices, *window), key=lambda span: span[1])
 
-    cg_db = if_gain_db(folder / "rx_full_if.dat", par["rf_vs"], par["f_if"], *window)
-    cg_small_db = if_gain_db(folder / "rx_full_small.dat", par["rf_vs_small"], par["f_if"], *window)
+    large, _ = differential_amplitude(folder / "rx_full_if.dat", par["f_if"], *window)
+    small, _ = differential_amplitude(folder / "rx_full_small.dat", par["f_if"], *window)
+    cg_db = conversion_gain_db(large, par["rf_vs"])
+    cg_small_db = conversion_gain_db(small, par["rf_vs_small"])
 
     notes = [f"vce_max_v at {highest[0]}", f"vce_min_v at {lowest[0]}", f"quad_vce_min_v at {quad_lowest[0]}",
              f"{len(devices)} npn13G2 instances checked, {len(switches)} of them in the quad"]
