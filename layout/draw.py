@@ -14,6 +14,12 @@ METALS = {
 DRAWING, PIN, TEXT = 0, 2, 25
 
 
+def fail(message):
+    """Stop with MESSAGE. KLayout in batch mode drops the text of sys.exit("...") and exits 0 on it."""
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 def um(value):
     return int(round(value / DBU))
 
@@ -26,7 +32,7 @@ class Canvas:
         self.top = self.layout.create_cell(name)
         self.library = pya.Library.library_by_name("SG13_dev")
         if self.library is None:
-            sys.exit("layout: the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+            fail("layout: the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
     # DEVICES
 
@@ -34,7 +40,7 @@ class Canvas:
         """One PCell instance with its origin at (x, y) um; rotation in multiples of 90 degrees."""
         declaration = self.library.layout().pcell_declaration(pcell)
         if declaration is None:
-            sys.exit(f"layout: the kit has no PCell '{pcell}'")
+            fail(f"layout: the kit has no PCell '{pcell}'")
         variant = self.layout.add_pcell_variant(self.library, declaration.id(), params)
         trans = pya.Trans(rotation // 90, mirror, um(x), um(y))
         return self.top.insert(pya.CellInstArray(variant, trans))

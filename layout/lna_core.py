@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from draw import Canvas  # noqa: E402
+from draw import Canvas, fail  # noqa: E402
 
 # DEVICE SIZES
 # Every size here is the one in circuits/lna_core.sp, instance by instance.
@@ -33,12 +33,6 @@ CASCODE_NETS = ("m1", "m2", "m3")    # joined inside each stage, not on a track
 
 canvas = Canvas("lna_core")
 columns = []
-
-
-def fail(message):
-    # KLayout in batch mode swallows the text of sys.exit, so print it first.
-    print(message, file=sys.stderr)
-    sys.exit(1)
 
 
 def tap(net, x, y, metal):

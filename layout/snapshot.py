@@ -3,9 +3,12 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(__file__))
+from draw import fail  # noqa: E402
+
 # Run as: klayout -zz -rd gds=IN.gds -rd png=OUT.png -r layout/snapshot.py
 if not os.path.isfile(gds):  # noqa: F821
-    sys.exit(f"snapshot: {gds} not found; run make layout first")  # noqa: F821
+    fail(f"snapshot: {gds} not found; run make layout first")  # noqa: F821
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
