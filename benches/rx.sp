@@ -12,12 +12,17 @@ rbond vbond vcc 0.2
 * REFERENCE
 iref vcc iref dc 2.1m
 
+* FREQUENCIES
+* The LO follows f_rf 1 GHz below, so a sweep of f_rf keeps the IF at 1 GHz.
+.param f_rf=82g
+.param f_lo={f_rf-1g}
+
 * RF: -40 dBm available from 50 ohm, so 6.325 mV open-circuit amplitude
-vrf rfsrc 0 dc 0 sin(0 6.325m 82g)
+vrf rfsrc 0 dc 0 sin(0 6.325m {f_rf})
 rrf rfsrc rfin 50
 
 * LO: 0 dBm available from 50 ohm
-vlo losrc 0 dc 0 sin(0 0.6325 81g)
+vlo losrc 0 dc 0 sin(0 0.6325 {f_lo})
 rlo losrc loin 50
 
 xrx vcc 0 rfin loin ifp ifn iref rx
