@@ -89,11 +89,17 @@ let onoise_a = noise3.onoise_a
 wrdata rx_nf_mix.dat onoise_a onoise_b
 
 * MIXER CONVERSION GAIN
+* Starting the LO steps the mixer's DC output, which decays through the IF DC
+* blocks and leaks into the IF bin at this low level, so the same run without
+* RF is written for the post script to subtract.
 tran 0.25p 1.5n 0 0.25p
 wrdata rx_nf_tran.dat v(outp) v(outn) i(vdd)
 let vcc_avg = mean(v(vcc))
-
 set vcc_measured = $&vcc_avg
+alter @vtrf[sin] = [ 0 0 82e9 ]
+tran 0.25p 1.5n 0 0.25p
+wrdata rx_nf_tran_lo.dat v(outp) v(outn)
+
 setplot new
 let index = 0
 let rf_vs = 6.325e-3

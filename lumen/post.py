@@ -42,12 +42,25 @@ def input_noise_factor(path, temp_c):
     return noise_factor(real_column(data, "inoise_spectrum")[index], temp_c)
 
 
+def differential_output(tran_path):
+    tran = read_wrdata(tran_path)
+    return tran, increasing_scale(tran), real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
+
+
 def differential_amplitude(tran_path, f_if, t_start, t_stop):
     """Amplitude of v(outp) - v(outn) at f_if over the window, and the record."""
-    tran = read_wrdata(tran_path)
-    time = increasing_scale(tran)
-    differential = real_column(tran, "v(outp)") - real_column(tran, "v(outn)")
+    tran, time, differential = differential_output(tran_path)
     return coherent_amplitude(time, differential, f_if, t_start, t_stop, tran.path), tran
+
+
+def residue_free_amplitude(tran_path, lo_only_path, par_path):
+    """IF amplitude of a run less the same run without RF, taken on the first run's time points."""
+    par = read_scalars(par_path, ["rf_vs", "f_if", "t_start", "t_stop", "vcc"])
+    tran, time, signal = differential_output(tran_path)
+    lo_only, lo_time, residue = differential_output(lo_only_path)
+    check_window(lo_time, par["t_start"], par["t_stop"], lo_only.path)
+    signal = signal - np.interp(time, lo_time, residue)
+    return coherent_amplitude(time, signal, par["f_if"], par["t_start"], par["t_stop"], tran.path), par
 
 
 def if_amplitude(tran_path, par_path):
@@ -186,7 +199,8 @@ def rx_nf(folder, temp_c):
     index = at_frequency(frequency, RF_CENTRE, data.path)
     ga_lna = available_gain(s21[index], s22[index])
 
-    amplitude, par, _ = if_amplitude(folder / "rx_nf_tran.dat", folder / "rx_nf_par.dat")
+    amplitude, par = residue_free_amplitude(folder / "rx_nf_tran.dat", folder / "rx_nf_tran_lo.dat",
+                                            folder / "rx_nf_par.dat")
     conversion = amplitude / par["rf_vs"]
 
     # ngspice has no periodic noise analysis, so the mixer's DSB noise is a Friis estimate

@@ -10,7 +10,7 @@ RF_VS = 0.01
 KT0R = 4 * BOLTZMANN * 290 * 50
 
 
-def rx_nf_files(folder, write_wrdata, gain_db=20.0, s22=0.5, conversion=5.0, f_mix=11.0, split=0.5):
+def rx_nf_files(folder, write_wrdata, gain_db=20.0, s22=0.5, conversion=5.0, f_mix=11.0, split=0.5, residue=0.0):
     """An LNA with F = 2, a mixer with DSB factor F_MIX, onoise_a^2 and onoise_b^2 in the ratio SPLIT : 2 - SPLIT."""
     v_n = math.sqrt(2 * KT0R)
     write_wrdata(folder / "rx_nf_lna.dat", "frequency", [81e9, 82e9, 83e9],
@@ -27,10 +27,14 @@ def rx_nf_files(folder, write_wrdata, gain_db=20.0, s22=0.5, conversion=5.0, f_m
                  [("onoise_a", [1e-6, math.sqrt(split * added), 1e-6]),
                   ("onoise_b", [1e-6, math.sqrt((2 - split) * added), 1e-6])])
 
+    # the LO-only run has its own time points and the slow differential step that both runs share
     time = np.linspace(0, 1.5e-9, 6001)
+    lo_time = np.linspace(0, 1.5e-9, 4801)
     tone = conversion * RF_VS / 2 * np.sin(2 * np.pi * F_IF * time)
+    step, lo_step = (residue * np.exp(-t / 5e-9) for t in (time, lo_time))
     write_wrdata(folder / "rx_nf_tran.dat", "time", time,
-                 [("v(outp)", 1.0 + tone), ("v(outn)", 1.0 - tone), ("i(vdd)", np.full(time.size, -0.01))])
+                 [("v(outp)", 1.0 + tone + step), ("v(outn)", 1.0 - tone), ("i(vdd)", np.full(time.size, -0.01))])
+    write_wrdata(folder / "rx_nf_tran_lo.dat", "time", lo_time, [("v(outp)", 1.0 + lo_step), ("v(outn)", np.ones(lo_time.size))])
     write_wrdata(folder / "rx_nf_par.dat", "rf_vs", [RF_VS],
                  [("rf_vs", [RF_VS]), ("f_if", [F_IF]), ("t_start", [0.5e-9]), ("t_stop", [1.5e-9]),
                   ("vcc", [1.8])])
@@ -71,4 +75,21 @@ def test_missing_mixer_noise_fails(tmp_path, write_wrdata, post):
     result = post("rx_nf", "--dir", tmp_path, "--temp", 27)
     assert result.code != 0
     assert "rx_nf_mix.dat" in result.err and "not found" in result.err
+    assert result.out == ""
+
+
+def test_lo_step_is_subtracted(tmp_path, write_wrdata, post):
+    # A 20 mV differential step decaying over 5 ns is about 3 % of this IF tone in its bin.
+    rx_nf_files(tmp_path, write_wrdata, residue=0.02)
+    result = post("rx_nf", "--dir", tmp_path, "--temp", 16.85)
+    assert result.code == 0, result.err
+    assert result.figures["cg_mix_db"] == pytest.approx(10 * math.log10(2 * 25), abs=1e-3)
+
+
+def test_missing_lo_only_run_fails(tmp_path, write_wrdata, post):
+    rx_nf_files(tmp_path, write_wrdata)
+    (tmp_path / "rx_nf_tran_lo.dat").unlink()
+    result = post("rx_nf", "--dir", tmp_path, "--temp", 27)
+    assert result.code != 0
+    assert "rx_nf_tran_lo.dat" in result.err and "not found" in result.err
     assert result.out == ""
