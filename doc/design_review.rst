@@ -234,3 +234,45 @@ Cases found while drawing the cores
      - ``rx_full`` leaves out every HBT whose collector and emitter share a
        net, which a dummy always does.
      - ``rx_full`` figure vce_min_v; a test with a shorted dummy
+
+Cases found at the crossed corners
+----------------------------------
+
+The locked corners move the HBTs, the resistors and MIM, the supply and the
+temperature together. The receiver's shorter benches were run once, outside
+CI, at eight crossings of those ranges (``make crossed``), and the
+conversion gain was swept over the band (``make cg-sweep``). Both runs used
+the extracted cores. Figures per crossing are in ``doc/notes/crossed.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - Fast HBTs with slow (high) resistors, the pairing that no locked corner
+       holds, give 21.8 to 22.6 dB of conversion gain, and the mixer's lower
+       pair then runs out of signal current at -25 dBm. Gain at -25 dBm falls
+       1.69 dB (1.62 V, 85 C) and 1.24 dB (1.98 V, -20 C) below that at
+       -40 dBm, and 1.01 dB at fast HBTs and passives with 1.62 V and -20 C.
+     - medium
+     - None yet. More linear range in the lower pair costs gain at every
+       corner in the same ratio, because the load drop is held by the quad's
+       headroom, and the least-gain crossing keeps only 0.02 dB over 12 dB.
+       The cure is a flatter gain over the passives or a bleed current into
+       the mixer outputs, both changes of the architecture. Listed as unmet
+       in ``signoff/pending``.
+     - ``make crossed``, figure rx_full.compression_db
+   * - R22
+     - The conversion gain is specified at 82 GHz only. At slow_hot it falls
+       from 13.51 dB at 82 GHz to 11.28 dB at 86 GHz and 9.68 dB at 88 GHz,
+       because the LNA's tanks are centred near 82 GHz at slow_hot and the
+       device gain is least there.
+     - low
+     - None, since no row binds the gain away from 82 GHz. The datasheet
+       gives the curve at every corner.
+     - ``make cg-sweep``, extracted

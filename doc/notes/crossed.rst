@@ -1,0 +1,230 @@
+Crossed corners
+===============
+
+The locked corners pair slow HBTs with slow passives, low supply and both
+temperatures, and fast HBTs with fast passives and high supply. The
+specification's ranges allow the other pairings as well, so we ran the
+receiver's shorter benches once at eight crossings, outside CI, with every
+core extracted. `make crossed` runs them from `records/crossed.toml`, which
+lists the corners below and the same benches and cores as the receiver
+configuration. The run below used the circuits and drawn cores of ea53a71.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - HBT
+     - resistors and MIM
+     - supply
+     - temperature
+   * - slow_cold_hv
+     - wcs
+     - wcs
+     - 1.98 V
+     - -20 C
+   * - slow_hot_hv
+     - wcs
+     - wcs
+     - 1.98 V
+     - 85 C
+   * - fast_cold_lv
+     - bcs
+     - bcs
+     - 1.62 V
+     - -20 C
+   * - fast_hot_lv
+     - bcs
+     - bcs
+     - 1.62 V
+     - 85 C
+   * - hbt_slow_rc_fast_hot_lv
+     - wcs
+     - bcs
+     - 1.62 V
+     - 85 C
+   * - hbt_slow_rc_fast_cold_hv
+     - wcs
+     - bcs
+     - 1.98 V
+     - -20 C
+   * - hbt_fast_rc_slow_cold_hv
+     - bcs
+     - wcs
+     - 1.98 V
+     - -20 C
+   * - hbt_fast_rc_slow_hot_lv
+     - bcs
+     - wcs
+     - 1.62 V
+     - 85 C
+
+Results
+-------
+
+Extracted cores, `make crossed` (`signoff sim records/crossed.toml lna rx
+rx_nf kick rx_full`). Columns follow the order of the table above. The
+compression row is the project's stand-in for the input P1dB: conversion gain
+at -40 dBm less that at -25 dBm, at most 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - s_c_hv
+     - s_h_hv
+     - f_c_lv
+     - f_h_lv
+     - hs_rf_h_lv
+     - hs_rf_c_hv
+     - hf_rs_c_hv
+     - hf_rs_h_lv
+   * - conversion gain (dB)
+     - >= 12
+     - 16.81
+     - 14.69
+     - 19.82
+     - 19.71
+     - 12.02
+     - 14.42
+     - 22.64
+     - 21.83
+   * - S11, 78 to 88 GHz (dB)
+     - <= -10
+     - -12.90
+     - -12.70
+     - -12.57
+     - -12.06
+     - -11.76
+     - -12.88
+     - -13.05
+     - -12.04
+   * - LNA noise figure (dB)
+     - <= 8
+     - 5.02
+     - 6.77
+     - 3.49
+     - 4.84
+     - 7.20
+     - 5.15
+     - 3.36
+     - 4.72
+   * - LNA mu, 1 to 200 GHz
+     - >= 1
+     - 1.0144
+     - 1.0177
+     - 1.0091
+     - 1.0110
+     - 1.0111
+     - 1.0091
+     - 1.0141
+     - 1.0176
+   * - largest VCE at 1.98 V (V)
+     - <= 1.5
+     - 1.199
+     - 1.080
+     - 1.207
+     - 1.176
+     - 1.077
+     - 1.178
+     - 1.240
+     - 1.198
+   * - compression at -25 dBm (dB)
+     - <= 1
+     - 0.52
+     - 0.27
+     - **1.01**
+     - 0.75
+     - 0.26
+     - 0.45
+     - **1.24**
+     - **1.69**
+   * - least quad VCE at -25 dBm (V)
+     -
+     - 0.474
+     - 0.391
+     - 0.296
+     - 0.211
+     - 0.359
+     - 0.577
+     - 0.318
+     - 0.122
+   * - ring-down after a kick (dB)
+     - <= -40
+     - -87.0
+     - -85.0
+     - -84.2
+     - -83.1
+     - -78.8
+     - -82.5
+     - -91.7
+     - -87.0
+   * - supply power (mW)
+     -
+     - 80.5
+     - 85.8
+     - 62.2
+     - 70.6
+     - 65.4
+     - 79.7
+     - 83.9
+     - 73.5
+   * - reference headroom (V)
+     - >= 0.3
+     - 0.978
+     - 1.038
+     - 0.659
+     - 0.722
+     - 0.696
+     - 0.991
+     - 1.005
+     - 0.703
+   * - stage-1 current (mA)
+     - 4 to 6
+     - 4.67
+     - 4.61
+     - 4.54
+     - 4.69
+     - 4.41
+     - 4.65
+     - 4.95
+     - 4.70
+   * - mixer and buffer from 50 ohm (dB)
+     -
+     - -2.16
+     - -1.84
+     - -0.60
+     - -0.05
+     - -3.11
+     - -3.46
+     - 0.72
+     - 0.73
+
+Every block works at every crossing. Match, noise, stability, VCE, settling,
+bias and power hold with margin. Two things move outside what the locked
+corners show.
+
+- Conversion gain spans 12.02 to 22.64 dB, against 13.51 to 19.88 dB at the
+  locked corners. The gain-setting resistors (the LNA's rppd damping, the
+  mixer's rsil loads and balun termination) raise the gain when they are high,
+  and the locked corners pair high resistors with slow HBTs, so the two partly
+  cancel. Crossed, they add. The least gain, slow HBTs with low resistors at
+  1.62 V and 85 C, still meets 12 dB, by 0.02 dB.
+- Compression at -25 dBm misses 1 dB at the three high-gain crossings with
+  fast HBTs (1.01, 1.24 and 1.69 dB). A run that probed the chain at
+  hbt_fast_rc_slow_hot_lv and fast_cold put the compression in the mixer (LNA
+  output 0.04 and 0.11 dB, mixer output 1.56 and 0.86 dB, buffer output 1.69
+  and 0.94 dB). At fast_cold the quad keeps 0.46 V of VCE, and the tail node
+  of the quad compresses with the IF, so it is the lower pair's signal current
+  reaching its bias current. At hbt_fast_rc_slow_hot_lv the quad also nears
+  saturation (0.12 V), because the high rsil load drops more and VBE is low.
+
+The lower pair's linear range is (I R_E + V_T) over the RF amplitude at its
+bases, while its gain into the load is I R_L over (I R_E + V_T). With the load
+drop I R_L held by the quad's headroom, more linear range costs conversion gain
+at every corner in the same ratio, and the least-gain corner has 1.5 dB to
+spare. A real cure takes the gain spread out (less gain at fast HBTs with high
+resistors) or adds headroom to the load, for example a bleed current into the
+mixer outputs. Both change the architecture, so the three compression misses
+are listed as unmet in `signoff/pending` with these figures, and the locked
+corners are unchanged.
