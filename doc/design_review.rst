@@ -260,12 +260,15 @@ the extracted cores. Figures per crossing are in ``doc/notes/crossed.rst``.
        1.69 dB (1.62 V, 85 C) and 1.24 dB (1.98 V, -20 C) below that at
        -40 dBm, and 1.01 dB at fast HBTs and passives with 1.62 V and -20 C.
      - medium
-     - None yet. More linear range in the lower pair costs gain at every
+     - None. More linear range in the lower pair costs gain at every
        corner in the same ratio, because the load drop is held by the quad's
        headroom, and the least-gain crossing keeps only 0.02 dB over 12 dB.
-       The cure is a flatter gain over the passives or a bleed current into
-       the mixer outputs, both changes of the architecture. Listed as unmet
-       in ``signoff/pending``.
+       Three attempts (a lower balun termination, a larger stage-3 emitter
+       coil, more lower-pair degeneration) each took that crossing under
+       12 dB, the best to 0.95 dB of compression with 10.93 dB of gain. The
+       cure is a flatter gain over the passives or a bleed current into the
+       mixer outputs, both changes of the architecture. Listed as unmet in
+       ``signoff/pending``.
      - ``make crossed``, figure rx_full.compression_db
    * - R22
      - The conversion gain is specified at 82 GHz only. At slow_hot it falls

@@ -225,6 +225,53 @@ drop I R_L held by the quad's headroom, more linear range costs conversion gain
 at every corner in the same ratio, and the least-gain corner has 1.5 dB to
 spare. A real cure takes the gain spread out (less gain at fast HBTs with high
 resistors) or adds headroom to the load, for example a bleed current into the
-mixer outputs. Both change the architecture, so the three compression misses
-are listed as unmet in `signoff/pending` with these figures, and the locked
-corners are unchanged.
+mixer outputs. Both change the architecture.
+
+Attempts
+--------
+
+Three smaller changes were tried, each on the extracted netlists of the
+rx_full runs above (the changed resistor lengths written into the extracted
+mixer core, the coil value into the LNA), at the worst crossing for
+compression, the least-gain crossing and the two locked corners that bound
+the same rows. Each figure is from ``python3 -m lumen.post rx_full`` on that
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - compression at hbt_fast_rc_slow_hot_lv (dB)
+     - conversion gain at hbt_slow_rc_fast_hot_lv (dB)
+     - conversion gain at slow_hot (dB)
+     - compression at fast_cold (dB)
+   * - design as drawn
+     - 1.69
+     - 12.02
+     - 13.51
+     - 0.94
+   * - 1. RF balun termination 20 % lower (rsil 7.3 to 5.84 um)
+     - 1.50
+     - **11.41**
+     - 13.10
+     - 0.79
+   * - 2. stage-3 emitter coil 150 to 200 pH
+     - 1.32
+     - **11.55**
+     - 13.12
+     - 0.75
+   * - 3. lower-pair degeneration 44 to 58 ohm (rsil 11.5 to 15.3 um)
+     - 0.95
+     - **10.93**
+     - 12.36
+     - 0.88
+
+Every attempt takes the least-gain crossing below 12 dB before the worst one
+reaches 1 dB of compression, except the third, which meets the compression
+by cutting the lower pair's current (vbm is held, so the larger resistor
+carries less current and the quad keeps 0.17 V instead of 0.12 V) and then
+misses the gain by 1.07 dB. The two crossings pull the same gain the opposite
+way, so with these knobs the compression row at the crossings is out of
+reach. The design stays as drawn, and the three compression misses are
+listed as unmet in ``signoff/pending`` with these figures. The locked corners
+are unchanged.

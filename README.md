@@ -38,54 +38,62 @@ through a 0.5 nH, 0.2 ohm bond wire.
 
 ## Results
 
-Each cell gives the figure with every core drawn and extracted, then the
-figure on the schematic. The extracted figures come from the CI run
-(`make test`, which runs `signoff run` on the five configurations in
-`signoff/`; signoff 1.6c, ngspice 45, the PDK's corner libraries). The
-schematic figures come from
-`signoff sim signoff/receiver.toml lna rx rx_full kick rx_nf offset --schematic`,
-which CI does not run. The coils in `circuits/lna.sp` are tuned to the drawn
-LNA, whose wiring adds 12 to 21 fF to each RF node, so the LNA's schematic is
-detuned and misses three rows that the drawn core meets. The binding rows are
-judged extracted. A row that misses its limit stands in `signoff/pending`.
+Each cell gives the figure on the schematic, then with every core drawn and
+extracted, then on the Verilog-A model, with a dash where that view does not
+give the figure. The extracted and model figures come from the whole run of
+`make signoff` at de2d7bb (the five configurations in `signoff/`; signoff
+1.6c, ngspice 45, the PDK's corner libraries), which the clean-clone CI run
+repeats value for value. The schematic figures come from `make schematic`
+(`signoff sim signoff/receiver.toml lna rx rx_full kick rx_nf offset
+--schematic`), which CI does not run. The model figures come from the `model`
+bench, which fits the model at each corner to block runs of the extracted
+cores and compares it with one run of the extracted receiver. The coils in
+`circuits/lna.sp` are tuned to the drawn LNA, whose wiring adds 12 to 21 fF to
+each RF node, so the LNA's schematic is detuned and misses three rows that the
+drawn core meets. The binding rows are judged extracted, and the P1dB on the
+model. A row that misses its limit stands in `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives the same table with its curves.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| conversion gain, RF 82 GHz, IF 1 GHz (dB) | at least 12 | 18.88 / 13.24 | 16.42 / 12.28 | 13.51 / **10.19** | 19.88 / 14.22 | 19.76 / 13.03 |
-| LNA S11, 78 to 88 GHz, worst (dB) | at most -10 | -12.35 / -10.86 | -12.26 / -11.29 | -11.95 / -11.49 | -12.95 / **-9.98** | -12.56 / -10.49 |
-| LNA noise figure at 82 GHz (dB) | at most 8 | 4.87 / 5.99 | 5.12 / 6.31 | 7.05 / **8.34** | 3.46 / 4.37 | 4.77 / 5.82 |
-| LNA mu, 1 to 200 GHz, least | at least 1 | 1.0127 / 1.0126 | 1.0144 / 1.0143 | 1.0177 / 1.0176 | 1.0091 / 1.0090 | 1.0110 / 1.0110 |
-| largest VCE at 1.98 V, -25 dBm RF (V) | at most 1.5 | 1.151 / 1.074 | 1.199 / 1.110 | 1.080 / 1.060 | 1.207 / 1.121 | 1.176 / 1.137 |
-| supply power (mW) | at most 100, tt | 75.51 / 75.49 | | | | |
-| mixer offset within 20 mV, 40 samples | at least 0.95 | | 1.0 / 1.0 | | | |
-| input P1dB on the model (dBm) | at least -25 | not built | | | | |
-| model against transistors (dB) | at most 1 | not built | | | | |
-| LNA S11, 75 to 92 GHz, stretch (dB) | at most -10 | -10.08 / -9.19 | -10.36 / -9.53 | -10.34 / -9.85 | -10.46 / -8.53 | -10.07 / -8.89 |
-| receiver DSB noise figure, Friis estimate from .noise, stretch (dB) | at most 10 | 5.06 / 6.29 | 5.38 / 6.69 | 7.58 / 9.03 | 3.59 / 4.56 | 4.95 / 6.11 |
+| conversion gain, RF 82 GHz, IF 1 GHz (dB) | at least 12 | 13.24 / 18.88 / 18.83 | 12.28 / 16.42 / 16.42 | **10.19** / 13.51 / 13.79 | 14.22 / 19.88 / 19.80 | 13.03 / 19.76 / 19.70 |
+| LNA S11, 78 to 88 GHz, worst (dB) | at most -10 | -10.86 / -12.35 / - | -11.29 / -12.26 / - | -11.49 / -11.95 / - | **-9.98** / -12.95 / - | -10.49 / -12.56 / - |
+| LNA noise figure at 82 GHz (dB) | at most 8 | 5.99 / 4.87 / - | 6.31 / 5.12 / - | **8.34** / 7.05 / - | 4.37 / 3.46 / - | 5.82 / 4.77 / - |
+| LNA mu, 1 to 200 GHz, least | at least 1 | 1.0126 / 1.0127 / - | 1.0143 / 1.0144 / - | 1.0176 / 1.0177 / - | 1.0090 / 1.0091 / - | 1.0110 / 1.0110 / - |
+| largest VCE at 1.98 V, -25 dBm RF (V) | at most 1.5 | 1.074 / 1.151 / - | 1.110 / 1.199 / - | 1.060 / 1.080 / - | 1.120 / 1.207 / - | 1.137 / 1.176 / - |
+| supply power (mW) | at most 100, tt | 75.49 / 75.51 / - |  |  |  |  |
+| mixer offset within 20 mV, 40 samples | at least 0.95 |  | 1.0 / 1.0 / - |  |  |  |
+| input P1dB at 82 GHz (dBm) | at least -25 | - / - / -23.00 | - / - / -22.34 | - / - / -20.80 | - / - / -24.63 | - / - / -22.75 |
+| model against transistors, conversion gain (dB) | at most 1 | - / - / 0.05 | - / - / 0.01 | - / - / 0.29 | - / - / 0.09 | - / - / 0.07 |
+| LNA S11, 75 to 92 GHz, stretch (dB) | at most -10 | **-9.19** / -10.08 / - | **-9.53** / -10.36 / - | **-9.85** / -10.34 / - | **-8.53** / -10.46 / - | **-8.89** / -10.07 / - |
+| receiver DSB noise figure, Friis estimate from .noise, stretch (dB) | at most 10 | 6.29 / 5.07 / - | 6.69 / 5.39 / - | 9.03 / 7.61 / - | 4.56 / 3.60 / - | 6.11 / 4.97 / - |
 
 The offset run gives 40 of 40 samples within 20 mV both ways, 7.1 mV rms with
 a worst sample of 15.2 mV extracted, and 6.95 mV rms with a worst of -18.0 mV
 on the schematic.
 
 The project's own rows hold at every corner. They guard the bias reference,
-the VCE bench, compression on transistors and settling:
+the VCE bench, compression on transistors, settling, and the model's own
+gain, which the mixer-load fault must move:
 
 | project row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| stage-1 collector current (mA) | 4 to 6 | 4.68 / 4.68 | 4.44 / 4.44 | 4.41 / 4.41 | 4.92 / 4.92 | 5.03 / 5.03 |
-| VCC less the iref node (V) | at least 0.3 | 0.845 / 0.845 | 0.618 / 0.618 | 0.678 / 0.678 | 1.019 / 1.019 | 1.082 / 1.082 |
-| supply of the VCE run (V) | at least 1.979 | 1.98 / 1.98 | 1.98 / 1.98 | 1.98 / 1.98 | 1.98 / 1.98 | 1.98 / 1.98 |
-| gain at -40 dBm less gain at -25 dBm (dB) | at most 1 | 0.64 / 0.14 | 0.53 / 0.15 | 0.31 / 0.09 | 0.94 / 0.24 | 0.60 / 0.10 |
-| ring-down after a kick into rfin (dB) | at most -40 | -84.7 / -81.6 | -87.1 / -86.4 | -85.0 / -84.3 | -84.7 / -81.9 | -83.0 / -80.6 |
+| stage-1 collector current (mA) | 4 to 6 | 4.68 / 4.68 / - | 4.44 / 4.44 / - | 4.41 / 4.41 / - | 4.92 / 4.92 / - | 5.03 / 5.03 / - |
+| VCC less the iref node (V) | at least 0.3 | 0.845 / 0.845 / - | 0.618 / 0.618 / - | 0.678 / 0.678 / - | 1.019 / 1.019 / - | 1.082 / 1.082 / - |
+| supply of the VCE run (V) | at least 1.979 | 1.98 / 1.98 / - | 1.98 / 1.98 / - | 1.98 / 1.98 / - | 1.98 / 1.98 / - | 1.98 / 1.98 / - |
+| gain at -40 dBm less gain at -25 dBm (dB) | at most 1 | 0.14 / 0.64 / 0.59 | 0.15 / 0.53 / 0.46 | 0.09 / 0.31 / 0.32 | 0.24 / 0.94 / 0.91 | 0.10 / 0.60 / 0.56 |
+| ring-down after a kick into rfin (dB) | at most -40 | -81.6 / -84.7 / - | -86.4 / -87.1 / - | -84.3 / -85.0 / - | -81.9 / -84.7 / - | -80.6 / -83.0 / - |
+| conversion gain of the model (dB) | at least 12 | - / - / 18.83 | - / - / 16.42 | - / - / 13.79 | - / - / 19.80 | - / - / 19.70 |
 
 The mixer core's own configuration also holds its offset spread to the 8 mV
-rms budget (7.1 mV extracted). Further figures of the same runs:
+rms budget (7.1 mV extracted). Further figures of the same runs (schematic /
+extracted):
 
 | figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| LNA S21 at 82 GHz (dB) | 19.65 / 13.03 | 19.42 / 12.61 | 16.56 / 10.07 | 20.42 / 14.84 | 19.16 / 13.14 |
-| mixer and IF buffer conversion gain from 50 ohm (dB) | -0.84 / 1.26 | -2.30 / 0.10 | -2.19 / 0.33 | -0.48 / 1.25 | 0.12 / 1.83 |
-| least VCE at the corner supply, -25 dBm RF, a quad switch (V) | 0.328 / 0.386 | 0.325 / 0.353 | 0.256 / 0.269 | 0.455 / 0.525 | 0.356 / 0.435 |
+| LNA S21 at 82 GHz (dB) | 13.03 / 19.65 | 12.61 / 19.42 | 10.07 / 16.56 | 14.84 / 20.42 | 13.14 / 19.16 |
+| mixer and IF buffer conversion gain from 50 ohm (dB) | 1.27 / -1.13 | 0.10 / -2.60 | 0.33 / -2.51 | 1.25 / -0.74 | 1.83 / -0.19 |
+| least VCE at the corner supply, -25 dBm RF, a quad switch (V) | 0.386 / 0.328 | 0.353 / 0.325 | 0.269 / 0.256 | 0.525 / 0.455 | 0.435 / 0.356 |
 | frequency of the least mu (GHz) | 1 | 1 | 1 | 1 | 1 |
 
 The conversion gain spans 6.4 dB over the five corners, against 25 dB in the
@@ -95,6 +103,23 @@ at tt to 237 GHz with wcs devices at 85 C. The LNA now spans 3.9 dB, and
 `doc/notes/lna.rst`, `doc/notes/mixer.rst` and `doc/notes/bias.rst` record
 each attempt on the way. The least mu sits at 1 GHz at every corner, where
 the DC blocks make the LNA nearly passive.
+
+The model's input P1dB is least at fast_cold, -24.63 dBm, where the gain is
+highest, and the model's compression at -25 dBm agrees with the extracted
+receiver's within 0.07 dB at every corner. Its limiters are a tanh with a
+fitted knee, because a plain tanh, fitted to the same block runs, gave
+1.16 dB of compression at -25 dBm at fast_cold against 0.94 dB on
+transistors, and a P1dB of -25.71 dBm.
+`doc/notes/model.rst` gives the model's equations, fits and failures.
+
+At eight crossings of process, passives, supply and temperature that the
+locked corners do not pair (`make crossed`, outside CI), every block works and
+every row but one holds. With fast HBTs and high-value passives the gain rises
+to 22.6 dB and the conversion gain at -25 dBm falls up to 1.69 dB below that at
+-40 dBm, and with fast HBTs at 1.62 V and -20 C it falls 1.01 dB. These three
+misses are listed in `signoff/pending`, and `doc/notes/crossed.rst` gives every
+figure. Across the band the gain at slow_hot falls to 9.68 dB at 88 GHz
+(`make cg-sweep`), since the specification binds it at 82 GHz only.
 
 ## Drawn cores
 
@@ -147,18 +172,24 @@ make test
 `make bench BENCH=lna CORNER=slow_hot` runs one bench at one corner.
 `make layout` draws the four cores into `build/layout/`, `make extract`
 extracts them for the benches, and `make layout-png` redraws the pictures in
-`doc/layout/`.
+`doc/layout/`. `make model` compiles the Verilog-A model. `make touchstone`
+writes the extracted LNA's S-parameters at every corner to
+`build/touchstone/`. Records outside CI: `make crossed` (the crossed corners),
+`make cg-sweep` (conversion gain from 78 to 88 GHz) and `make schematic`
+(every bench on the schematics). After a whole `make signoff`, `make plots`
+and `make characteristics` redraw the datasheet's curves and table.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | ngspice 45 | every bench |
+| OpenVAF | compiling the Verilog-A model |
 | IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models and corners |
 | `signoff` | the project's sign-off, `signoff run` on each configuration in `signoff/` |
 | KLayout with the kit's PCells | drawing the cores, pictures of the layout; signoff's DRC |
 | Magic and Netgen | signoff's extraction and LVS |
-| Python 3 with numpy, scipy, scikit-rf and pytest | measurement code, installed by `make setup` into `.venv` |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest | measurement code, model fitting, Touchstone files and plots, installed by `make setup` into `.venv` |
 | GNU make | the two commands above |
 
 `signoff` judges every row of the specification over corners and mismatch and
@@ -183,7 +214,8 @@ together:
 | `rx_full` | whole receiver at -25 dBm at the corner supply, at -40 dBm, and at -25 dBm at 1.98 V | 43.3 s |
 | `kick` | whole receiver, LO at DC, 4 ns ring-down after a pulse into rfin | 12.6 s |
 | `offset` | whole receiver, LO at DC, 40 mismatch samples and the nominal run | 20.8 s |
-| `rx_nf` | LNA noise and gain, mixer noise in two frozen LO states, mixer transient | 74.5 s |
+| `rx_nf` | LNA noise and gain, mixer noise in two frozen LO states, mixer transient with and without RF | 142.2 s |
+| `model` | LNA and mixer block runs, the fits, a 33-level power sweep on the model, one receiver transient | 114.8 s |
 
 `.ci/run` from a clean clone took 3 min 31 s on eight cores (15.4 CPU
 minutes), with the set-up, the layouts, the five configurations and both
