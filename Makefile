@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # signoff runs the post scripts with this PATH, so they see the venv's python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest layout extract layout-png model signoff bench plots touchstone crossed cg-sweep schematic characteristics clean
+.PHONY: setup run test pytest layout extract layout-png model signoff release bench plots touchstone crossed cg-sweep schematic characteristics clean
 
 setup: $(VENV)/.installed
 
@@ -25,9 +25,11 @@ test: pytest signoff
 # each core's GDS, drawn by its script from the kit's PCells
 layout: $(CORES:%=build/layout/%.gds)
 
+# The kit's PCell library writes its preprocessed modules under TMPDIR, so two
+# drawings at once (the faults of one run) each get their own folder.
 build/layout/%.gds: layout/%.py layout/draw.py
-	@mkdir -p build/layout
-	klayout -zz -rd output=$@ -r $<
+	@mkdir -p build/layout build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -rd output=$@ -r $<
 
 # the drawn cores' netlists that every bench includes
 extract: $(CORES:%=build/extracted/%.spice)
@@ -58,6 +60,10 @@ signoff: setup extract model
 	@status=0; for config in $(CORES:%=signoff/%.toml) $(CONFIG); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# the release run of the receiver: nothing may be open
+release: setup extract model
+	signoff run $(CONFIG) --release
 
 # one bench at one corner while designing: make bench BENCH=lna CORNER=tt
 BENCH ?= lna

@@ -1,13 +1,15 @@
 import argparse
 import csv
 import json
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lumen.provenance import git_commit, read_figures  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 NO_MODEL = "no model yet"
 NOT_RUN = "not run"
@@ -61,19 +63,6 @@ def read_values(run):
     return values, netlists
 
 
-def read_figures(path):
-    """The 'name = value' lines of a command log. A value that is not a number is kept as its line."""
-    figures = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+?)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1)] = f"{path}: '{line.strip()}' is not a number"
-    return figures
-
-
 def read_model(run):
     """{corner: figures} from the model bench of RUN, or None where the run has no model bench."""
     folder = Path(run) / "spec" / "model"
@@ -85,17 +74,6 @@ def read_model(run):
         if log.is_file():
             figures[corner] = read_figures(log)
     return figures
-
-
-def git_commit():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return commit + (" with local changes" if changes else "")
 
 
 def run_command(run, config, schematic):

@@ -12,7 +12,7 @@ from lumen import MeasureError
 from lumen.model import (F_IF, F_RF, chain_cg_db, fit_model, if_noise_density, if_output_resistance,
                          if_transimpedance_pole, lna_small_signal, mismatch_db, mixer_input_impedance, p1db,
                          source_amplitude, tone_amplitudes, write_parameters, write_sweep)
-from lumen.post import format_value
+from lumen.post import check_finite, print_figures
 from lumen.rf import db10, db20, noise_factor
 from lumen.tran import R_LOAD, conversion_gain_db
 
@@ -226,17 +226,12 @@ def main():
         netlist = environment_path("SIGNOFF_NETLIST")
         temp_c = environment_number("SIGNOFF_TEMP")
         figures, notes = measure(folder, header, netlist, temp_c)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is {value}")
+        check_finite(figures, folder)
     except (MeasureError, OSError) as error:
         print(f"lumen.model_bench: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"# {note}")
-    for name, value in figures.items():
-        print(f"{name} = {format_value(float(value))}")
+    print_figures(figures, notes)
     return 0
 
 

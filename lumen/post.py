@@ -262,6 +262,20 @@ def format_value(value):
     return text + "0" if text.endswith(".") else text
 
 
+def check_finite(figures, source):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: figure {name} is {value}")
+
+
+def print_figures(figures, notes):
+    """Notes as comments, then each figure as 'name = value', the form that signoff reads."""
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {format_value(float(value))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lumen.post",
                                      description="Print the figures of one bench run as 'name = value'.")
@@ -279,17 +293,12 @@ def main(argv=None):
             figures, notes = measure(folder, temp_c, quad_nets(args))
         else:
             figures, notes = measure(folder, temp_c)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{folder}: figure {name} is {value}")
+        check_finite(figures, folder)
     except (MeasureError, OSError) as error:
         print(f"lumen.post {args.bench}: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"# {note}")
-    for name, value in figures.items():
-        print(f"{name} = {format_value(float(value))}")
+    print_figures(figures, notes)
     return 0
 
 

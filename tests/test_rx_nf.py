@@ -69,27 +69,19 @@ def test_output_reflection_above_one_fails(tmp_path, write_wrdata, post):
     assert "S22" in result.err
 
 
-def test_missing_mixer_noise_fails(tmp_path, write_wrdata, post):
-    rx_nf_files(tmp_path, write_wrdata)
-    (tmp_path / "rx_nf_mix.dat").unlink()
-    result = post("rx_nf", "--dir", tmp_path, "--temp", 27)
-    assert result.code != 0
-    assert "rx_nf_mix.dat" in result.err and "not found" in result.err
-    assert result.out == ""
-
-
 def test_lo_step_is_subtracted(tmp_path, write_wrdata, post):
-    # A 20 mV differential step decaying over 5 ns is about 3 % of this IF tone in its bin.
+    # A 20 mV differential step decaying over 5 ns leaks a few per cent of this IF tone into its bin.
     rx_nf_files(tmp_path, write_wrdata, residue=0.02)
     result = post("rx_nf", "--dir", tmp_path, "--temp", 16.85)
     assert result.code == 0, result.err
     assert result.figures["cg_mix_db"] == pytest.approx(10 * math.log10(2 * 25), abs=1e-3)
 
 
-def test_missing_lo_only_run_fails(tmp_path, write_wrdata, post):
+@pytest.mark.parametrize("name", ["rx_nf_mix.dat", "rx_nf_tran_lo.dat"])
+def test_missing_file_fails(tmp_path, write_wrdata, post, name):
     rx_nf_files(tmp_path, write_wrdata)
-    (tmp_path / "rx_nf_tran_lo.dat").unlink()
+    (tmp_path / name).unlink()
     result = post("rx_nf", "--dir", tmp_path, "--temp", 27)
     assert result.code != 0
-    assert "rx_nf_tran_lo.dat" in result.err and "not found" in result.err
+    assert name in result.err and "not found" in result.err
     assert result.out == ""

@@ -1,11 +1,14 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lumen.provenance import git_commit  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 NETLISTS = {"configured": "extracted layout", "schematic": "schematic"}
 SUFFIXES = {"": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -35,14 +38,6 @@ def read_points(run):
     if not points:
         raise ValueError(f"{path}: no conversion_gain values swept over f_rf")
     return points
-
-
-def git_commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def main(argv=None):

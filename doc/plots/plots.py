@@ -2,7 +2,6 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from lumen import MeasureError  # noqa: E402
 from lumen.data import increasing_scale, read_scalars, read_wrdata  # noqa: E402
 from lumen.post import BAND, OFFSET_LIMIT_MV, real_column, sparameters  # noqa: E402
+from lumen.provenance import git_commit, read_figures  # noqa: E402
 from lumen.rf import db10, db20, noise_factor  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -58,33 +58,6 @@ class Run:
         if len(kinds) != 1:
             raise MeasureError(f"{values}: mixed netlists {', '.join(sorted(kinds)) or 'none'}")
         return kinds.pop()
-
-
-def git_commit():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    return f"commit {commit}" + (" with local changes" if changes else "")
-
-
-def read_figures(path):
-    """The 'name = value' lines of a post or command log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+?)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1)] = f"'{line.strip()}' is not a number"
-    return figures
 
 
 def figure(figures, name, source):
@@ -133,27 +106,26 @@ def mark_band(axes):
 
 # PLOTS
 
-def plot_s11(run, out, stamp):
+def plot_lna_parameter(run, out, stamp, name, title, limit_db=None):
     figure_, axes = new_figure()
+    index = {"S11": 0, "S21": 2}[name]
     for corner in CORNERS:
-        _, frequency, (s11, _, _, _) = sparameters(run.corner("lna", corner) / "lna_sp.dat")
+        _, frequency, columns = sparameters(run.corner("lna", corner) / "lna_sp.dat")
         shown = (frequency >= 60 * GHZ) & (frequency <= 110 * GHZ)
-        axes.plot(frequency[shown] / GHZ, db20(s11[shown]), color=COLOURS[corner], label=corner)
+        axes.plot(frequency[shown] / GHZ, db20(columns[index][shown]), color=COLOURS[corner], label=corner)
     mark_band(axes)
-    axes.axhline(-10, color="tab:red", linestyle="--", linewidth=1, label="limit -10 dB")
-    axes.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title="LNA input match, 20 fF pad, 50 ohm ports")
-    save(figure_, axes, out / "lna_s11.png", stamp(run))
+    if limit_db is not None:
+        axes.axhline(limit_db, color="tab:red", linestyle="--", linewidth=1, label=f"limit {limit_db} dB")
+    axes.set(xlabel="frequency (GHz)", ylabel=f"{name} (dB)", title=title)
+    save(figure_, axes, out / f"lna_{name.lower()}.png", stamp(run))
+
+
+def plot_s11(run, out, stamp):
+    plot_lna_parameter(run, out, stamp, "S11", "LNA input match, 20 fF pad, 50 ohm ports", limit_db=-10)
 
 
 def plot_s21(run, out, stamp):
-    figure_, axes = new_figure()
-    for corner in CORNERS:
-        _, frequency, (_, _, s21, _) = sparameters(run.corner("lna", corner) / "lna_sp.dat")
-        shown = (frequency >= 60 * GHZ) & (frequency <= 110 * GHZ)
-        axes.plot(frequency[shown] / GHZ, db20(s21[shown]), color=COLOURS[corner], label=corner)
-    mark_band(axes)
-    axes.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="LNA gain, 20 fF pad, 50 ohm ports")
-    save(figure_, axes, out / "lna_s21.png", stamp(run))
+    plot_lna_parameter(run, out, stamp, "S21", "LNA gain, 20 fF pad, 50 ohm ports")
 
 
 def plot_noise_figure(run, out, stamp):
@@ -203,7 +175,7 @@ def plot_conversion_gain(sweep_path, out, stamp):
     axes.axhline(12, color="tab:red", linestyle="--", linewidth=1, label="limit 12 dB at 82 GHz")
     axes.set(xlabel="RF frequency (GHz), LO 1 GHz below", ylabel="conversion gain (dB)",
              title="Conversion gain, RF -40 dBm, IF 1 GHz into 100 ohm")
-    source = f"{Path(sweep_path).name}: {comments[0] if comments else 'no comment line'}; plotted at {git_commit()}"
+    source = f"{Path(sweep_path).name}: {comments[0] if comments else 'no comment line'}; plotted at commit {git_commit()}"
     save(figure_, axes, out / "conversion_gain.png", source, legend="lower left", columns=2)
 
 
@@ -266,7 +238,7 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    commit = git_commit()
+    commit = f"commit {git_commit()}"
 
     def stamp(run, kind=None):
         return f"{run.folder}, {run.signoff_version()}, {commit}, {kind or run.netlist()}"
