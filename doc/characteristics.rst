@@ -172,11 +172,11 @@ A figure in bold misses its limit. A dash marks a figure that the source does no
      - ``build/schematic``
    * - extracted
      - ``signoff run signoff/receiver.toml`` (signoff 1.6c)
-     - de2d7bb
+     - f9a361b
      - ``build/signoff/receiver``
    * - model
      - model bench of the extracted run
-     - de2d7bb
+     - f9a361b
      - ``build/signoff/receiver/spec/model``
 
 Conditions of each row:

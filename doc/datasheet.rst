@@ -150,7 +150,7 @@ are tuned to the drawn core, whose wiring adds 12 to 21 fF to each RF node.
 .. include:: characteristics.rst
 
 Further figures of the extracted receiver, from the same whole run
-(``make signoff`` at de2d7bb, every core extracted):
+(the release run ``make release`` at f9a361b, every core extracted):
 
 =============================================== ======= ========= ======== ========= ========
 Figure                                          tt      slow_cold slow_hot fast_cold fast_hot

@@ -130,3 +130,28 @@ Quad dummies in the VCE check
 - With the mixer core extracted, rx_full's least VCE read 0 V. The extraction
   keeps each quad dummy as one npn with collector, base and emitter on gnd.
 - Fix: rx_full leaves out every HBT whose collector and emitter share a net.
+
+LO start step in the mixer's gain run
+-------------------------------------
+
+- rx_nf gave the mixer and buffer from 50 ohm as -2.19 dB at slow_hot, while
+  the model bench measured -2.49 dB for the same blocks.
+- Cause: starting the LO steps the mixer's differential DC output, which
+  decays through the 100 pF IF blocks with a 5 ns time constant and leaks into
+  the 1 GHz bin. Against the mixer's own small IF at -40 dBm that is 0.3 dB.
+  In the receiver (rx), the IF is about 20 dB larger and a run without RF puts
+  the residue at 0.03 dB (tt, fast_cold) to 0.05 dB (slow_hot).
+- Fix: rx_nf runs its mixer transient again without RF and subtracts it before
+  the FFT. cg_mix_db is now -2.51 dB at slow_hot, and the receiver's DSB
+  noise estimate moves by 0.03 dB at most.
+
+Concurrent layout drawings
+--------------------------
+
+- A release run failed the mixer-load fault's build with "No such file or
+  directory: /tmp/via_stack_code_pre.py".
+- Cause: the kit's PCell library writes a preprocessed module into the
+  temporary folder and deletes it after loading. The two faults that rebuild
+  the mixer core drew it at the same time and shared that file.
+- Fix: every layout drawing in the Makefile gets its own TMPDIR under
+  build/tmp/.

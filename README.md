@@ -40,10 +40,11 @@ through a 0.5 nH, 0.2 ohm bond wire.
 
 Each cell gives the figure on the schematic, then with every core drawn and
 extracted, then on the Verilog-A model, with a dash where that view does not
-give the figure. The extracted and model figures come from the whole run of
-`make signoff` at de2d7bb (the five configurations in `signoff/`; signoff
-1.6c, ngspice 45, the PDK's corner libraries), which the clean-clone CI run
-repeats value for value. The schematic figures come from `make schematic`
+give the figure. The extracted and model figures come from the release run
+of the receiver at f9a361b (`make release`, which runs
+`signoff run signoff/receiver.toml --release`; signoff 1.6c, ngspice 45, the
+PDK's corner libraries; last line `SIGNOFF PASS receiver`), which the
+clean-clone CI run repeats value for value. The schematic figures come from `make schematic`
 (`signoff sim signoff/receiver.toml lna rx rx_full kick rx_nf offset
 --schematic`), which CI does not run. The model figures come from the `model`
 bench, which fits the model at each corner to block runs of the extracted
