@@ -5,7 +5,7 @@ The locked corners pair slow HBTs with slow passives, low supply and both
 temperatures, and fast HBTs with fast passives and high supply. The
 specification's ranges allow the other pairings as well, so we ran the
 receiver's shorter benches once at eight crossings, outside CI, with every
-core extracted. `make crossed` runs them from `records/crossed.toml`, which
+core extracted. ``make crossed`` runs them from ``records/crossed.toml``, which
 lists the corners below and the same benches and cores as the receiver
 configuration. The run below used the circuits and drawn cores of ea53a71.
 
@@ -61,8 +61,10 @@ configuration. The run below used the circuits and drawn cores of ea53a71.
 Results
 -------
 
-Extracted cores, `make crossed` (`signoff sim records/crossed.toml lna rx
-rx_nf kick rx_full`). Columns follow the order of the table above. The
+Extracted cores, ``make crossed`` (``signoff sim records/crossed.toml lna rx
+rx_nf kick rx_full``). The rx_nf figures are from a second run of that bench
+alone, after rx_nf learnt to subtract its LO-only run. Columns follow the
+order of the table above. The
 compression row is the project's stand-in for the input P1dB: conversion gain
 at -40 dBm less that at -25 dBm, at most 1 dB.
 
@@ -191,14 +193,24 @@ at -40 dBm less that at -25 dBm, at most 1 dB.
      - 4.70
    * - mixer and buffer from 50 ohm (dB)
      -
-     - -2.16
-     - -1.84
-     - -0.60
-     - -0.05
-     - -3.11
-     - -3.46
-     - 0.72
-     - 0.73
+     - -2.46
+     - -2.17
+     - -0.87
+     - -0.35
+     - -3.40
+     - -3.73
+     - 0.42
+     - 0.39
+   * - receiver DSB noise figure, estimate (dB)
+     - <= 10
+     - 5.27
+     - 7.21
+     - 3.64
+     - 5.04
+     - 7.93
+     - 5.53
+     - 3.45
+     - 4.86
 
 Every block works at every crossing. Match, noise, stability, VCE, settling,
 bias and power hold with margin. Two things move outside what the locked

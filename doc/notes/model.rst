@@ -203,7 +203,7 @@ Cascade of 50 ohm gains
 
 - LNA S21 plus the mixer's gain from 50 ohm missed the extracted receiver
   by up to 0.79 dB (0.79 dB low at fast_hot, 0.56 dB high at slow_hot).
-- Cause: |S22| of the LNA is 0.59 to 0.68, and the mixer input is 43 to
+- Cause: the magnitude of S22 of the LNA is 0.59 to 0.68, and the mixer input is 43 to
   73 ohm with up to 16 ohm of reactance, so the direct connection sees
   50 ohm on neither side.
 - Fix: the LNA output and the mixer input are impedances in the model, fitted

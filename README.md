@@ -218,6 +218,6 @@ together:
 | `rx_nf` | LNA noise and gain, mixer noise in two frozen LO states, mixer transient with and without RF | 142.2 s |
 | `model` | LNA and mixer block runs, the fits, a 33-level power sweep on the model, one receiver transient | 114.8 s |
 
-`.ci/run` from a clean clone took 3 min 31 s on eight cores (15.4 CPU
-minutes), with the set-up, the layouts, the five configurations and both
-faults.
+`.ci/run` from a clean clone took 13 min 8 s on eight cores (44.1 CPU
+minutes), with the set-up, the layouts, the model, the five configurations and
+the four faults.
