@@ -6,10 +6,11 @@ from scipy.optimize import minimize_scalar
 
 from lumen import MeasureError
 from lumen.data import increasing_scale, read_wrdata
+from lumen.post import RF_CENTRE, input_noise_density, real_column, sparameters
 from lumen.rf import BOLTZMANN, R0, at_frequency, db20
 from lumen.tran import R_SOURCE, coherent_amplitude, conversion_gain_db
 
-F_RF = 82e9
+F_RF = RF_CENTRE
 F_IF = 1e9
 LO_VS = 0.6325          # open-circuit LO amplitude, 0 dBm from 50 ohm
 C_BLOCK = 100e-12       # off-chip DC block on each IF output
@@ -165,12 +166,8 @@ def series_impedance(resistance, inductance, capacitance, frequency):
 # READING
 
 def column_pair(data, positive, negative=None):
-    values = data.column(positive)
-    if negative is not None:
-        values = values - data.column(negative)
-    if np.iscomplexobj(values):
-        raise MeasureError(f"{data.path}: '{positive}' is complex, a transient was expected")
-    return values
+    values = real_column(data, positive)
+    return values - real_column(data, negative) if negative is not None else values
 
 
 def tone_amplitudes(path, columns, frequency, t_start, t_stop, baseline=None):
@@ -200,29 +197,20 @@ def complex_at(path, name, frequency):
 def real_at(path, names, frequency):
     data = read_wrdata(path)
     index = at_frequency(increasing_scale(data), frequency, data.path)
-    values = []
-    for name in names:
-        column = data.column(name)
-        if np.iscomplexobj(column):
-            raise MeasureError(f"{data.path}: '{name}' is complex, a real vector was expected")
-        values.append(float(column[index]))
-    return values
+    return [float(real_column(data, name)[index]) for name in names]
 
 
 # BLOCK MEASUREMENTS
 
 def lna_small_signal(sp_path, noise_path, temp_c):
     """Input admittance, S21, output impedance and input noise density at 82 GHz."""
-    data = read_wrdata(sp_path)
-    frequency = increasing_scale(data)
-    s11, s21, s22 = (data.column(name) for name in ("s_1_1", "s_2_1", "s_2_2"))
+    data, frequency, (s11, _, s21, s22) = sparameters(sp_path)
     if not all(np.iscomplexobj(values) for values in (s11, s21, s22)):
         raise MeasureError(f"{data.path}: S-parameters are not complex")
     index = at_frequency(frequency, F_RF, data.path)
-    noise = read_wrdata(noise_path)
-    density = noise.column("inoise_spectrum")[at_frequency(increasing_scale(noise), F_RF, noise.path)]
-    if np.iscomplexobj(density) or density <= 0:
-        raise MeasureError(f"{noise.path}: input noise density at 82 GHz is not a positive real number")
+    density = input_noise_density(noise_path)
+    if density <= 0:
+        raise MeasureError(f"{noise_path}: input noise density at 82 GHz is not positive")
     return {"frequency": frequency, "s11": s11, "s21": s21[index], "s22": s22[index], "density": float(density),
             "temp_k": temp_c + 273.15}
 

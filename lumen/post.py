@@ -36,10 +36,15 @@ def sparameters(path):
     return data, frequency, [data.column(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")]
 
 
-def input_noise_factor(path, temp_c):
+def input_noise_density(path):
+    """Input-referred noise density at 82 GHz from a .noise record."""
     data = read_wrdata(path)
     index = at_frequency(increasing_scale(data), RF_CENTRE, data.path)
-    return noise_factor(real_column(data, "inoise_spectrum")[index], temp_c)
+    return real_column(data, "inoise_spectrum")[index]
+
+
+def input_noise_factor(path, temp_c):
+    return noise_factor(input_noise_density(path), temp_c)
 
 
 def differential_output(tran_path):
