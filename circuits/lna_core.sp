@@ -13,9 +13,12 @@ xcc1 cas1 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF cascode base decoupling
 xrd1 vl1 c1 gnd rppd w=2e-6 l=18.96e-6 b=0    $ 2.5 kohm, light damping, the stage-2 input loads this tank
 
 * INTERSTAGE 1 TO 2
-* The coupling capacitor is a DC block well above the base capacitance, so c1
-* and b2 form one node that the load coil and the base feed coil tune together.
-xk12 c1 b2 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF
+* xk12 is small against the base capacitance, so c1 and b2 stay two tanks,
+* one on the load coil and one on the base feed coil, and xk12 sets their
+* coupling. The coupled pair passes a wider band than one tank of the same
+* gain, which the corners need because they move both resonances by several
+* percent.
+xk12 c1 b2 cap_cmim w=6e-6 l=6e-6             $ 55 fF coupling, also the DC block
 
 * STAGE 2
 * Shunt feedback through xrf2 sets the stage-2 gain and gives it a low input
@@ -29,16 +32,16 @@ xcb2 vfb2 gnd cap_cmim w=25e-6 l=25e-6        $ 0.94 pF
 xrc2 vcas cas2 gnd rppd w=2e-6 l=2.27e-6 b=0  $ 330 ohm
 xcc2 cas2 gnd cap_cmim w=20e-6 l=20e-6        $ 0.6 pF
 xrd2 vl2 c2 gnd rppd w=2e-6 l=18.96e-6 b=0    $ 2.5 kohm, light damping
-xrf2 c2 f2 gnd rppd w=2e-6 l=1.35e-6 b=0      $ 210 ohm feedback
+xrf2 c2 f2 gnd rppd w=2e-6 l=1.93e-6 b=0      $ 285 ohm feedback
 xcf2 b2 f2 cap_cmim w=18.6e-6 l=18.6e-6       $ 0.52 pF feedback DC block
 
 * INTERSTAGE 2 TO 3
-xk23 c2 b3 cap_cmim w=16.3e-6 l=16.3e-6       $ 0.4 pF DC block
+xk23 c2 b3 cap_cmim w=6e-6 l=6e-6             $ 55 fF coupling, as xk12
 
 * STAGE 3
 * The stage-3 line shares vb23 with stage 2 at twice the emitter count, so
 * the rsil under the emitter sets the current, not the emitter coil. At 80 GHz
-* it adds 4 ohm to the coil's 75 ohm of reactance.
+* it adds 4 ohm to the coil's 80 ohm of reactance.
 xq3 m3 b3 d3 gnd npn13G2 Nx=12                $ 7.5 mA at tt, half the density of stage 2 for output swing
 xre3 d3 e3 gnd rsil w=12e-6 l=5.89e-6 b=0     $ 4.2 ohm, 32 mV at 7.5 mA, contact bars of 35 contacts for 7.8 mA
 xq3c c3 cas3 m3 gnd npn13G2 Nx=12             $ cascode

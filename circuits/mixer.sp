@@ -5,7 +5,7 @@
 .include ../build/routes/ifbuf_core.sp
 
 * The frozen-quad noise bench builds its own RF path with this balun.
-.param rf_balun_l=78p
+.param rf_balun_l=160p
 .param lo_balun_l=50p
 
 .subckt mixer vcc gnd rf lo ifp ifn vbm vblo

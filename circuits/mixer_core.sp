@@ -19,7 +19,7 @@ xr2b e2b gnd gnd rsil w=2.8e-6 l=16.46e-6 b=0
 * rises at slow_hot, where the chain gain is least. The caps are sized with
 * the drawn wiring and the routes to the pins.
 xc11 rf gnd cap_cmim w=2.4e-6 l=2.4e-6 $ 9 fF, the least with a legal top plate
-xc12 rfp rfn cap_cmim w=3.8e-6 l=3.8e-6 $ 22 fF, centres the match at 82 GHz with the rfp and rfn routes
+xc12 rfp rfn cap_cmim w=2.4e-6 l=2.4e-6 $ 9 fF, the least with a legal top plate, so the lower pair and the routes tune the secondary
 xr11 rfp rfct gnd rsil w=0.5e-6 l=14.6e-6 b=0 $ 230 ohm at tt, lower at fast_cold and higher at slow_hot
 xr12 rfn rfct gnd rsil w=0.5e-6 l=14.6e-6 b=0
 

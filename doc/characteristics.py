@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import json
 import sys
 import tomllib
@@ -41,8 +42,19 @@ def ordered(rows):
     return [row for row in rows if not row.get("stretch")] + [row for row in rows if row.get("stretch")]
 
 
+def points(row):
+    """The qualifiers of a row's values: "" for a plain row, "name=value ..." for each combination of its at."""
+    at = row.get("at")
+    if not at:
+        return [""]
+    names = list(at)
+    choices = [value if isinstance(value, list) else [value] for value in at.values()]
+    return [" ".join(f"{name}={choice}" for name, choice in zip(names, combination))
+            for combination in itertools.product(*choices)]
+
+
 def read_values(run):
-    """{(row, corner): value} from a run's spec/values.csv, and its netlist kinds."""
+    """{(row, corner, point): value} from a run's spec/values.csv, and its netlist kinds."""
     path = Path(run) / "spec" / "values.csv"
     if not path.is_file():
         raise SourceError(f"{path}: file not found")
@@ -52,11 +64,12 @@ def read_values(run):
         if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
             raise SourceError(f"{path}: header lacks row, where, value or netlist")
         for line in reader:
-            corner = line["where"].split(",")[0].split()[0] if line["where"].strip() else ""
+            words = line["where"].split(",")[0].split()
+            corner, point = (words[0], " ".join(words[1:])) if words else ("", "")
             if corner not in CORNERS:
                 raise SourceError(f"{path}: row {line['row']} is at '{line['where']}', not a corner")
             try:
-                values[line["row"], corner] = float(line["value"])
+                values[line["row"], corner, point] = float(line["value"])
             except ValueError:
                 raise SourceError(f"{path}: row {line['row']} at {corner} has value '{line['value']}'") from None
             netlists.add(line["netlist"])
@@ -128,14 +141,23 @@ def model_cell(row, corner, model):
     return shown(row, value)
 
 
-def cell(row, corner, schematic, extracted, model):
+def cell(row, point, corner, schematic, extracted, model):
     if corner not in row.get("corners", CORNERS):
         return ""
     if row["figure"].startswith("model."):
         parts = [DASH, DASH]
     else:
-        parts = [shown(row, values.get((row["name"], corner))) for values in (schematic, extracted)]
-    return " / ".join(parts + [model_cell(row, corner, model)])
+        parts = [shown(row, values.get((row["name"], corner, point))) for values in (schematic, extracted)]
+    # The model is run at the rows' own conditions only, not at a row's at points.
+    return " / ".join(parts + [model_cell(row, corner, model) if not point else DASH])
+
+
+def check_points(rows, values, source):
+    """Every value of a row lies at one of the row's own points."""
+    known = {row["name"]: points(row) for row in rows}
+    for name, corner, point in values:
+        if name in known and point not in known[name]:
+            raise SourceError(f"{source}: row {name} at '{corner} {point}', not one of the row's points")
 
 
 # TABLE
@@ -150,11 +172,12 @@ def table(rows, schematic, extracted, model):
              "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for row in ordered(rows):
-        label = f"``{row['name']}``" + (" (stretch)" if row.get("stretch") else "")
-        lines += [f"   * - {label}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}".rstrip()]
-        for corner in CORNERS:
-            text = cell(row, corner, schematic, extracted, model)
-            lines.append(f"     - {text}" if text else "     -")
+        for point in points(row):
+            label = f"``{row['name']}``" + (f" at {point}" if point else "") + (" (stretch)" if row.get("stretch") else "")
+            lines += [f"   * - {label}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}".rstrip()]
+            for corner in CORNERS:
+                text = cell(row, point, corner, schematic, extracted, model)
+                lines.append(f"     - {text}" if text else "     -")
     return lines
 
 
@@ -178,6 +201,8 @@ def document(args):
         raise SourceError(f"{args.schematic}: not a schematic run (netlists {', '.join(sorted(schematic_netlists))})")
     if "schematic" in extracted_netlists:
         raise SourceError(f"{args.extracted}: holds schematic figures, an extracted run was expected")
+    check_points(rows, schematic, args.schematic)
+    check_points(rows, extracted, args.extracted)
     model = read_model(args.extracted)
 
     commit = git_commit()

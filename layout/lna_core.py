@@ -11,12 +11,12 @@ from draw import Canvas, fail  # noqa: E402
 NPN = {1: 4, 2: 6, 3: 12}
 RPPD = {
     "xrb1": (4, 1), "xrc1": (2, 2.27), "xrd1": (2, 18.96),
-    "xrb2": (4, 1), "xrc2": (2, 2.27), "xrd2": (2, 18.96), "xrf2": (2, 1.35),
+    "xrb2": (4, 1), "xrc2": (2, 2.27), "xrd2": (2, 18.96), "xrf2": (2, 1.93),
     "xrb3": (8, 1), "xrc3": (2, 2.27), "xrd3": (2, 18.96),
 }
 RSIL = {"xs1": (8, 7.86), "xs2": (12, 12.43), "xs3": (12, 12.43), "xre3": (12, 5.89)}
 CMIM = {
-    "xcin": 18.3, "xk12": 16.3, "xk23": 16.3, "xko": 18.3, "xcf2": 18.6,
+    "xcin": 18.3, "xk12": 6, "xk23": 6, "xko": 18.3, "xcf2": 18.6,
     "xcb1": 25, "xcc1": 20, "xd1": 26,
     "xcb2": 25, "xcc2": 20, "xd2": 26,
     "xcb3": 25, "xcc3": 20, "xd3": 26,
@@ -52,6 +52,7 @@ XRE3_LEFT = -3.3       # xre3 from the lower device, clear of the c3 strap on it
 XS_BOTTOM = 23.0       # xs bodies, just above the load landings
 HEAD_PAD = 1.2         # Metal1 beyond a supply head, for its Via1 rows
 SPREAD = 4.0           # extra room either side of a series capacitor for the corridors over it
+SLOT = 16.3            # least room of a series capacitor
 VCC_Y = (24.0, 29.0)   # supply strap on TopMetal1
 ROW2 = 29.8            # Metal5 edge of row 2, clear of the strap's TopMetal1
 RIGHT_ROW2 = 36.0      # the same above the strips of the taller stage-3 pair
@@ -315,9 +316,13 @@ for stage, cap_name in ((1, "xk12"), (2, "xk23"), (3, "xko")):
     stack("Metal1", "Metal2", low.left, 0.6, low.right, low.top)
     rect("Metal2", right - 1.0, 0.6, low.right, low.top)
 
-    cap = series[stage] = Capacitor(cap_name, right + 4.9 + SPREAD, 1.2)
+    # The coupling capacitors xk12 and xk23 are much smaller than the slot
+    # that the wiring around them was drawn for, so each sits at the right
+    # of a 16.3 um slot and the collector's TopMetal1 reaches across it.
+    slot = max(CMIM[cap_name], SLOT)
+    cap = series[stage] = Capacitor(cap_name, right + 4.9 + SPREAD + slot - CMIM[cap_name], 1.2)
     rect("TopMetal1", pair.x + P + 2.0, 1.9, cap.plate.left + 0.5, 4.4)
-    x = cap.plate.right + 1.64 + 8.42 + SPREAD
+    x = max(cap.plate.right, cap.mim.right + 0.04) + 1.64 + 8.42 + SPREAD
     if stage == 1:
         # The stage-2 base reaches xk12 through the top plate of xcf2, which
         # sits between them, so that b2 needs no riser to a feedback capacitor
@@ -336,7 +341,7 @@ rect("TopMetal1", input_cap.plate.right - 0.5, landing.bottom, landing.left + 0.
 landing = pairs[2].base_landing
 rect("TopMetal1", feedback.plate.right - 0.5, landing.bottom, landing.left + 0.5, landing.top)
 box = pairs[3].base_stack
-rect("Metal5", series[2].bottom.right - 0.3, box.bottom + 0.9, box.left + 1.0, box.top - 0.6)
+rect("Metal5", series[2].bottom.right - 0.3, min(box.bottom + 0.9, series[2].bottom.top - 1.0), box.left + 1.0, box.top - 0.6)
 
 # EMITTERS
 # e1 and e2 rise on a wide stack over their middle fingers to a wide pin

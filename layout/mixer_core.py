@@ -396,7 +396,7 @@ for name, (centre, toward, (x1, y1, x2, y2)) in BASE.items():
 # xc12 sits under the pins and has a row of each pin to itself, with no arm:
 # the rfp TopVia2 lands on its top plate, and rfn takes the bottom plate down
 # a Metal5 tab
-top, bottom = capacitor(RF_PIN_X[0] + 0.1, -49.9, 3.8)
+top, bottom = capacitor(RF_PIN_X[0] + 0.1, -49.9, 2.4)
 stack("TopMetal1", "TopMetal2", top.left, RF_ROW["xc12p"][1], top.right, RF_ROW["xc12p"][0])
 canvas.rect("Metal5", RF_PIN_X[0], RF_ROW["xc12n"][1], RF_PIN_X[1], bottom.bottom + 0.5)
 stack("Metal5", "TopMetal2", RF_PIN_X[0], RF_ROW["xc12n"][1], RF_PIN_X[1], RF_ROW["xc12n"][0])

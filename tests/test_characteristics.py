@@ -76,7 +76,20 @@ def test_order_locked_then_project_then_stretch(tmp_path):
     code, text = generate(tmp_path)
     assert code == 0
     assert list(table_rows(text)) == ["Row", "``function_tt``", "``conversion_gain``", "``s11``", "``p1db``",
-                                      "``stage1_current``", "``s11_wide`` (stretch)"]
+                                      "``stage1_current``", "``band_gain`` at f_rf=78g", "``band_gain`` at f_rf=88g",
+                                      "``s11_wide`` (stretch)"]
+
+
+def test_row_with_at_has_a_line_for_each_point(tmp_path):
+    run = with_model(tmp_path, {"tt": "p1db_dbm = -21.4\ncg_db = 18.6\n"})
+    code, text = generate(tmp_path, extracted=run)
+    assert code == 0
+    rows = table_rows(text)
+    assert rows["``band_gain`` at f_rf=78g"][2:5] == ["15.00 / 16.19 / \u2014", "not run / not run / \u2014",
+                                                      "not run / 13.43 / \u2014"]
+    assert rows["``band_gain`` at f_rf=88g"][2] == "not run / 18.14 / \u2014"
+    assert rows["``band_gain`` at f_rf=88g"][4] == "**5.10** / **7.40** / \u2014"
+    assert rows["``conversion_gain``"][2] == "13.24 / 18.88 / 18.60"
 
 
 def test_model_figures_from_command_log(tmp_path):
@@ -140,6 +153,16 @@ def test_unknown_corner_fails(tmp_path, capsys, where):
     code, _ = generate(tmp_path, extracted=run)
     assert code == 1
     assert "not a corner" in capsys.readouterr().err
+
+
+def test_value_away_from_the_rows_points_fails(tmp_path, capsys):
+    run = tmp_path / "odd"
+    shutil.copytree(CASES / "extracted", run)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "band_gain,tt f_rf=80g,16.0,dB,configured\n")
+    code, _ = generate(tmp_path, extracted=run)
+    assert code == 1
+    assert "row band_gain at 'tt f_rf=80g', not one of the row's points" in capsys.readouterr().err
 
 
 def test_garbled_command_log_fails(tmp_path, capsys):
