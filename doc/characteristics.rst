@@ -15,7 +15,7 @@
    * - ``function_tt``
      - at least 12
      - dB
-     - **11.88** / 16.08 / 15.94
+     - 12.74 / 16.59 / 16.36
      -
      -
      -
@@ -23,32 +23,32 @@
    * - ``conversion_gain``
      - at least 12
      - dB
-     - **11.88** / 16.08 / 15.94
-     - **11.87** / 15.21 / 15.10
-     - **9.69** / 12.66 / 12.94
-     - 12.28 / 16.49 / 16.40
-     - **10.85** / 16.40 / 16.39
+     - 12.74 / 16.59 / 16.36
+     - 12.03 / 15.99 / 15.71
+     - **10.22** / 14.28 / 14.28
+     - 13.61 / 17.14 / 16.95
+     - 12.66 / 16.91 / 16.79
    * - ``s11``
      - at most -10
      - dB
-     - -13.62 / -18.32 / —
-     - -15.02 / -16.68 / —
-     - -16.73 / -16.57 / —
-     - -11.12 / -18.01 / —
-     - -12.61 / -21.01 / —
+     - -13.74 / -18.48 / —
+     - -15.18 / -15.97 / —
+     - -16.96 / -15.69 / —
+     - -11.17 / -18.39 / —
+     - -12.70 / -20.89 / —
    * - ``nf_lna``
      - at most 8
      - dB
-     - 6.04 / 5.24 / —
-     - 6.27 / 5.42 / —
-     - **8.51** / 7.47 / —
-     - 4.35 / 3.75 / —
-     - 5.95 / 5.23 / —
+     - 5.43 / 4.90 / —
+     - 5.68 / 5.11 / —
+     - 7.66 / 7.01 / —
+     - 3.88 / 3.48 / —
+     - 5.30 / 4.83 / —
    * - ``mu_lna``
      - at least 1
      -
      - 1.014 / 1.014 / —
-     - 1.016 / 1.016 / —
+     - 1.016 / 1.017 / —
      - 1.020 / 1.020 / —
      - 1.010 / 1.010 / —
      - 1.011 / 1.012 / —
@@ -63,7 +63,7 @@
    * - ``power``
      - at most 100
      - mW
-     - 73.82 / 73.84 / —
+     - 73.73 / 73.75 / —
      -
      -
      -
@@ -71,27 +71,43 @@
    * - ``vce_max``
      - at most 1.5
      - V
-     - 1.071 / 1.179 / —
-     - 1.111 / 1.250 / —
-     - 1.057 / 1.139 / —
-     - 1.109 / 1.203 / —
-     - 1.133 / 1.158 / —
+     - 1.074 / 1.183 / —
+     - 1.108 / 1.247 / —
+     - 1.058 / 1.136 / —
+     - 1.100 / 1.222 / —
+     - 1.140 / 1.192 / —
    * - ``p1db``
      - at least -25
      - dBm
-     - — / — / -21.00
-     - — / — / -21.84
-     - — / — / -21.18
-     - — / — / -21.90
-     - — / — / -20.41
+     - — / — / -21.40
+     - — / — / -22.16
+     - — / — / -21.95
+     - — / — / -22.45
+     - — / — / -20.74
    * - ``model_cg``
      - at most 1
      - dB
-     - — / — / 0.14
-     - — / — / 0.12
+     - — / — / 0.24
      - — / — / 0.28
-     - — / — / 0.09
-     - — / — / 0.01
+     - — / — / 0.00
+     - — / — / 0.18
+     - — / — / 0.12
+   * - ``band_gain`` at f_rf=78g
+     - at least 12
+     - dB
+     - **10.49** / 15.92 / —
+     - **9.98** / 14.88 / —
+     - **8.16** / 13.53 / —
+     - **11.55** / 16.46 / —
+     - **10.33** / 16.56 / —
+   * - ``band_gain`` at f_rf=88g
+     - at least 12
+     - dB
+     - 15.31 / 19.72 / —
+     - 14.13 / 18.57 / —
+     - 12.15 / 13.43 / —
+     - 16.16 / 18.54 / —
+     - 15.62 / 18.32 / —
    * - ``stage1_current``
      - 4 to 6
      - mA
@@ -103,17 +119,17 @@
    * - ``stage3_current``
      - 5 to 9
      - mA
-     - 6.90 / 6.90 / —
-     - 6.34 / 6.34 / —
-     - 7.47 / 7.47 / —
-     - 5.93 / 5.93 / —
-     - 7.62 / 7.62 / —
+     - 6.89 / 6.89 / —
+     - 6.32 / 6.32 / —
+     - 7.46 / 7.46 / —
+     - 5.92 / 5.92 / —
+     - 7.60 / 7.60 / —
    * - ``iref_headroom``
      - at least 0.3
      - V
      - 0.845 / 0.845 / —
      - 0.618 / 0.618 / —
-     - 0.678 / 0.678 / —
+     - 0.678 / 0.677 / —
      - 1.019 / 1.019 / —
      - 1.082 / 1.082 / —
    * - ``vce_supply``
@@ -127,27 +143,27 @@
    * - ``compression``
      - at most 1
      - dB
-     - 0.17 / 0.40 / 0.33
-     - 0.20 / 0.47 / 0.38
-     - 0.10 / 0.38 / 0.32
-     - 0.24 / 0.48 / 0.49
-     - 0.13 / 0.33 / 0.30
+     - 0.20 / 0.43 / 0.37
+     - 0.20 / 0.50 / 0.43
+     - 0.11 / 0.42 / 0.40
+     - 0.33 / 0.57 / 0.55
+     - 0.18 / 0.37 / 0.32
    * - ``settling``
      - at most -40
      - dB
-     - -82.81 / -84.30 / —
-     - -83.99 / -85.61 / —
-     - -83.19 / -84.28 / —
-     - -84.09 / -81.37 / —
-     - -80.36 / -82.25 / —
+     - -83.08 / -81.94 / —
+     - -84.22 / -83.83 / —
+     - -82.73 / -82.58 / —
+     - -84.24 / -79.98 / —
+     - -81.52 / -77.53 / —
    * - ``model_gain``
      - at least 12
      - dB
-     - — / — / 15.94
-     - — / — / 15.10
-     - — / — / 12.94
-     - — / — / 16.40
-     - — / — / 16.39
+     - — / — / 16.36
+     - — / — / 15.71
+     - — / — / 14.28
+     - — / — / 16.95
+     - — / — / 16.79
    * - ``wiring_current``
      - at most 1
      -
@@ -159,27 +175,27 @@
    * - ``wiring_ir``
      - at most 20
      - mV
-     - not run / 7.47 / —
+     - not run / 7.46 / —
      - not run / 7.27 / —
-     - not run / 7.65 / —
+     - not run / 7.64 / —
      - not run / 7.60 / —
-     - not run / 8.27 / —
+     - not run / 8.25 / —
    * - ``s11_wide`` (stretch)
      - at most -10
      - dB
-     - -12.13 / -15.06 / —
-     - -13.27 / -14.83 / —
-     - -14.68 / -14.71 / —
-     - -10.05 / -15.45 / —
-     - -11.29 / -16.62 / —
+     - -12.21 / -13.91 / —
+     - -13.38 / -13.96 / —
+     - -14.85 / -14.28 / —
+     - -10.09 / -15.65 / —
+     - -11.35 / -16.95 / —
    * - ``nf_dsb`` (stretch)
      - at most 10
      - dB
-     - 6.67 / 5.46 / —
-     - 6.92 / 5.64 / —
-     - 9.62 / 7.92 / —
-     - 4.80 / 4.01 / —
-     - 6.66 / 5.53 / —
+     - 6.06 / 5.21 / —
+     - 6.38 / 5.42 / —
+     - 8.81 / 7.48 / —
+     - 4.31 / 3.77 / —
+     - 5.94 / 5.18 / —
 
 A figure in bold misses its limit. A dash marks a figure that the source does not compute, "not run" a figure missing from its run, and an empty cell a corner at which the row is not judged.
 
@@ -192,15 +208,15 @@ A figure in bold misses its limit. A dash marks a figure that the source does no
      - Folder
    * - schematic
      - ``signoff sim signoff/receiver.toml kick lna offset rx rx_full rx_nf --schematic``
-     - 5e3643a
+     - b5bb6cf
      - ``build/schematic``
    * - extracted
      - ``signoff run signoff/receiver.toml`` (signoff 1.6c)
-     - 5e3643a
+     - b5bb6cf
      - ``build/signoff/receiver``
    * - model
      - model bench of the extracted run
-     - 5e3643a
+     - b5bb6cf
      - ``build/signoff/receiver/spec/model``
 
 Conditions of each row:
@@ -234,6 +250,9 @@ Conditions of each row:
 
 ``model_cg``
    Conversion gain of the model against the extracted transistors at the same corner, magnitude of the difference.
+
+``band_gain``
+   Conversion gain at both band edges, RF 78 and 88 GHz with the LO 1 GHz below at 0 dBm, extracted transistors; the 82 GHz rows hold the centre.
 
 ``stage1_current``
    Stage-1 collector current from the reference mirror, 4.7 mA at tt by design; an npn mirror fed from too small a reference gives a tenth of it.

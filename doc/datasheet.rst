@@ -21,14 +21,17 @@ feedback (n = M/Lp = 0.099) with the emitter's own inductance sets the real
 part of the input admittance, so the input matches over the band with a
 single resonance.
 
-Two more cascode stages follow. Each interstage node is one tank, the
-collector and the next base joined by a 0.4 pF DC block, tuned by the load
-and base feed coils and lightly damped by a 2.5 kohm rppd. Stage 2 (Nx = 6)
-has 210 ohm of shunt feedback, whose low input resistance loads the stage-1
-tank harder at the fast corners and so holds the LNA gain over process.
-Stage 3 (Nx = 12) has a 150 pH emitter coil over a 4.2 ohm rsil, which with
-its bias line sets its current near 7.5 mA, and drives the 50 ohm RF balun
-through a 0.5 pF DC block.
+Two more cascode stages follow. Each interstage is two tanks coupled by a
+55 fF series MIM that is also the DC block: one at the collector, tuned by
+the load coil and lightly damped by a 2.5 kohm rppd, and one at the next
+base, tuned by the base feed coil. The coupled pair passes 78 to 88 GHz
+while process moves both resonances by several percent. Stage 2 (Nx = 6)
+has 285 ohm of shunt feedback and a 34.5 pH emitter coil; the low input
+resistance of the feedback loads the stage-1 collector harder at the fast
+corners and so holds the LNA gain over process. Stage 3 (Nx = 12) has a
+160 pH emitter coil over a 4.2 ohm rsil, which with its bias line sets its
+current near 7.5 mA, and drives the 50 ohm RF balun through a 0.5 pF DC
+block.
 
 The mixer is a double-balanced Gilbert cell with no tail source. Each side of
 the lower pair is two Nx = 2 halves, each over its own 44 ohm rsil to ground.
@@ -141,8 +144,9 @@ npn13G2 collector current          3.5 mA per   process specification (ICMAX)
                                    emitter
 ================================== ============ ==========================================
 
-The largest VCE with every core extracted is 1.250 V at slow_cold (row
-vce_max, clean-clone CI run at 5e3643a), under both the 1.5 V limit and BVCEO. The bias lines set
+The largest VCE with every core extracted is 1.247 V at slow_cold (row
+vce_max, clean-clone CI run at b5bb6cf), under both the 1.5 V limit and
+BVCEO. The bias lines set
 0.85 to 1.25 mA per emitter at tt (bias design notes, schematic). The IP
 contains no ESD protection, and no condition outside the operating
 conditions above was simulated.
@@ -151,7 +155,7 @@ Electrical characteristics
 --------------------------
 
 The table and the curves below come from the clean-clone CI run at
-5e3643a (extracted and model) and from the benches run on the schematics at
+b5bb6cf (extracted and model) and from the benches run on the schematics at
 the same commit, with the redrawn cores, their pin routes and the stage-1
 transformer at the values of a drawable pair. The wiring rows have no
 schematic figure, because the wiring bench reads the drawn cores.
@@ -164,15 +168,15 @@ are tuned to the drawn core, whose wiring adds 12 to 21 fF to each RF node.
 .. include:: characteristics.rst
 
 Further figures of the extracted receiver, from the same CI run at
-5e3643a:
+b5bb6cf:
 
 =============================================== ======= ========= ======== ========= ========
 Figure                                          tt      slow_cold slow_hot fast_cold fast_hot
 =============================================== ======= ========= ======== ========= ========
-LNA S21 at 82 GHz (dB)                          16.22   17.64     15.85    15.05     14.43
-conversion gain at -25 dBm (dB)                 15.68   14.74     12.28    16.01     16.07
-mixer and IF buffer from 50 ohm (dB)            -1.61   -2.93     -3.09    -1.05     -0.75
-least VCE at the corner supply, -25 dBm (V)     0.357   0.331     0.261    0.485     0.393
+LNA S21 at 82 GHz (dB)                          17.16   18.07     16.87    16.93     16.17
+conversion gain at -25 dBm (dB)                 16.16   15.50     13.86    16.57     16.55
+mixer and IF buffer from 50 ohm (dB)            -1.54   -3.03     -3.09    -0.95     -0.39
+least VCE at the corner supply, -25 dBm (V)     0.351   0.322     0.249    0.477     0.387
 =============================================== ======= ========= ======== ========= ========
 
 The 40 mismatch samples at slow_cold give a mixer offset of 6.42 mV rms,
@@ -203,11 +207,15 @@ whole run), and the conversion gain against frequency comes from
 
    Conversion gain against RF frequency with the LO 1 GHz below, RF -40 dBm, extracted, five corners.
 
-The specification sets the conversion gain at 82 GHz, where the lowest
-corner is slow_hot at 12.66 dB. Across the band slow_hot falls to 11.67 dB at
-84 GHz, 9.85 dB at 86 GHz and 7.40 dB at 88 GHz, and the other corners hold
-at least 13.71 dB from 78 to 88 GHz (``make cg-sweep`` at 5e3643a,
-extracted).
+The specification asks for at least 12 dB from 78 to 88 GHz. Over the
+five corners and six frequencies the least gain is 13.43 dB, at slow_hot
+and 88 GHz (``make cg-sweep`` in the work tree at b5bb6cf, extracted; the
+project row ``band_gain`` gives the same figures at 78 and 88 GHz in the CI
+run). The gain rises towards 88 GHz at every
+corner but slow_hot, by up to 3.8 dB at tt, because the LNA's S21 rises
+across the band. Its peak lies at 86.5 GHz (18.4 dB) at slow_hot and at
+89 to 97.5 GHz at the other corners, up to 36.5 dB at fast_cold, where mu
+stays at 1.0097 or more (lna bench of the CI run).
 
 .. figure:: plots/offset.png
 
@@ -234,9 +242,9 @@ corner's run folder. The model is fitted at 82 GHz and has no frequency
 response beyond its input network, its output impedances and the IF pole.
 
 At every corner the model's conversion gain agrees with the extracted
-receiver within 0.28 dB (row model_cg, worst at slow_hot, CI run at
-5e3643a). The input P1dB, taken on the model, is least at fast_cold
-(-21.90 dBm), where the gain is highest. The fitting and
+receiver within 0.28 dB (row model_cg, worst at slow_cold, CI run at
+b5bb6cf). The input P1dB, taken on the model, is least at fast_cold
+(-22.45 dBm), where the gain is highest. The fitting and
 its results are described in ``doc/notes/model.rst``.
 
 Touchstone files
@@ -251,12 +259,12 @@ Crossed corners
 
 The locked corners move the HBTs, the passives, the supply and the
 temperature together. Run at eight crossings of those ranges (``make
-crossed`` at 5e3643a, extracted, recorded in ``doc/notes/crossed.rst``),
-every block works, and match, noise, stability, VCE, settling, bias and
-compression hold (at most 0.77 dB at -25 dBm). Slow HBTs with low-value
-passives at 1.62 V and 85 C give the least gain, 11.56 dB, under the 12 dB
-limit. That crossing is outside the specification's corners and is listed
-as unmet in ``signoff/pending``.
+crossed`` in the work tree at b5bb6cf, extracted, recorded in
+``doc/notes/crossed.rst``), every block works, and gain, match, noise,
+stability, VCE, settling, bias and compression hold. The least conversion
+gain is 12.34 dB (slow HBTs with low-value passives at 1.62 V and 85 C),
+and the worst compression at -25 dBm 0.91 dB (fast HBTs with high-value
+passives at 1.62 V and 85 C).
 
 Layout
 ------
@@ -265,15 +273,15 @@ The four cores are drawn from the kit's device cells by the scripts in
 ``layout/``. Each passes the kit's KLayout DRC with no error and matches its
 schematic in LVS. Areas and wiring capacitance are the signoff figures
 ``CELL.area_um2`` and ``CELL.wiring_fF`` of ``signoff run signoff/CORE.toml`` in the
-clean-clone CI run at 5e3643a.
+clean-clone CI run at b5bb6cf.
 The coils, transformers and baluns are not drawn, so the channel's full area
 is not known yet.
 
 ============== ============== =========== ================
 Core           Size (um)      Area (um2)  Wiring (fF)
 ============== ============== =========== ================
-``lna_core``   230.4 x 92.8   21381       440
-``mixer_core`` 164.2 x 130.9  21492       597
+``lna_core``   230.4 x 92.8   21381       430
+``mixer_core`` 164.2 x 130.9  21492       596
 ``ifbuf_core`` 164.4 x 94.0   15459       246
 ``bias_core``  485.9 x 82.5   40063       429
 ============== ============== =========== ================
@@ -283,12 +291,12 @@ the process specification's densities for 11 years at 105 C, and every
 device sits within 20 mV of its core's supply or ground pin. The project's
 wiring bench meshes each DC net from the GDS and feeds it with every
 device terminal's current at the corner (README, section Wiring). Worst
-ratio of current to limit and worst drop in mV, CI run at 5e3643a:
+ratio of current to limit and worst drop in mV, CI run at b5bb6cf:
 
 ============== ============ ============ ============ ============ ============
 Core           tt           slow_cold    slow_hot     fast_cold    fast_hot
 ============== ============ ============ ============ ============ ============
-``lna_core``   0.65 / 7.5   0.60 / 6.9   0.70 / 7.7   0.66 / 7.3   0.78 / 8.3
+``lna_core``   0.65 / 7.5   0.60 / 6.9   0.70 / 7.6   0.66 / 7.3   0.77 / 8.3
 ``mixer_core`` 0.76 / 7.3   0.75 / 7.3   0.71 / 6.9   0.78 / 7.6   0.77 / 7.5
 ``ifbuf_core`` 0.42 / 4.1   0.40 / 3.9   0.38 / 3.7   0.46 / 4.5   0.46 / 4.5
 ``bias_core``  0.73 / 3.5   0.66 / 3.2   0.66 / 3.1   0.90 / 4.3   0.88 / 4.2

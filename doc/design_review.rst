@@ -138,15 +138,17 @@ configuration. Their figures are in the README's results table.
        device gain and not tank detuning. Small capacitive taps into the next
        base divided by a capacitance that follows fT.
      - high
-     - Interstages are single tanks through MIM DC blocks, damped by rppd.
+     - Each interstage is two tanks coupled by a small series MIM, so its
+       own coil resonates the next base's capacitance instead of a divider
+       taking it; the collector tanks are damped by rppd.
        Stage 2 has shunt feedback that loads stage 1 harder at the fast
        corners. The stage-2 and stage-3 bias follows absolute temperature and
        the rppd sheet resistance. The mixer's load and degeneration are both
        rsil, and its RF termination is rsil, so the drive falls at the fast
        corners.
-     - ``rx`` at every corner, rows conversion_gain and function_tt: 13.51 dB
-       at slow_hot to 19.88 dB at fast_cold, 6.4 dB of spread (CI,
-       extracted). The schematic misses at slow_hot (10.19 dB), because the
+     - ``rx`` at every corner, rows conversion_gain and function_tt: 14.28 dB
+       at slow_hot to 17.14 dB at fast_cold, 2.9 dB of spread (CI,
+       extracted). The schematic misses at slow_hot (10.22 dB), because the
        LNA is tuned to its drawn wiring
    * - R14
      - The mixer chain had no corner budget of its own. Balun, mixer and
@@ -155,8 +157,8 @@ configuration. Their figures are in the README's results table.
      - Block runs at every corner found the slow_hot loss in the lower pair
        (rsil degeneration against an rppd load, 2.2 dB), the quad (0.7 dB)
        and the buffer (0.3 dB). Load and degeneration are now one material.
-     - ``rx_nf`` figure cg_mix_db at every corner: -2.19 dB at slow_hot,
-       -0.84 dB at tt, -0.48 dB at fast_cold (CI, extracted). The drawn core
+     - ``rx_nf`` figure cg_mix_db at every corner: -3.09 dB at slow_hot,
+       -1.54 dB at tt, -0.95 dB at fast_cold (CI, extracted). The drawn core
        costs about 2 dB against its schematic, mostly at the lower-pair
        collectors
    * - R15
@@ -267,18 +269,16 @@ the extracted cores. Figures per crossing are in ``doc/notes/crossed.rst``.
        coil, more lower-pair degeneration) each took that crossing under
        12 dB, the best to 0.95 dB of compression with 10.93 dB of gain. The
        cure is a flatter gain over the passives or a bleed current into the
-       mixer outputs, both changes of the architecture. Listed as unmet in
-       ``signoff/pending``.
+       mixer outputs, both changes of the architecture. The redrawn cores
+       meet it: at most 0.91 dB (``make crossed`` at b5bb6cf).
      - ``make crossed``, figure rx_full.compression_db
    * - R22
-     - The conversion gain is specified at 82 GHz only. At slow_hot it falls
-       from 13.51 dB at 82 GHz to 11.28 dB at 86 GHz and 9.68 dB at 88 GHz,
-       because the LNA's tanks are centred near 82 GHz at slow_hot and the
-       device gain is least there.
-     - low
-     - None, since no row binds the gain away from 82 GHz. The datasheet
-       gives the curve at every corner.
-     - ``make cg-sweep``, extracted
+     - At slow_hot the gain fell to 7.40 dB at 88 GHz: single interstage
+       tanks peaked near 83 GHz.
+     - high
+     - Interstages are tank pairs coupled by 55 fF MIMs; coils retuned;
+       project row band_gain.
+     - band_gain: least 13.43 dB, slow_hot 88 GHz (CI, extracted)
 
 Cases found in the wiring of the drawn cores
 --------------------------------------------
@@ -382,7 +382,9 @@ to R37 were met while the cores were redrawn and the receiver retuned, and
      - high
      - RF and LO pins at the centre of their trees (0.34 ohm and 2.4 pH, 0.32
        ohm and 6.7 pH), RF tuning MIM from 41 to 22 fF, RF termination
-       doubled, LO termination 185 ohm, baluns of 78 and 50 pH.
+       doubled, LO termination 185 ohm, baluns of 78 and 50 pH. The band
+       work of R22 then set the RF tuning MIM to 9 fF and the RF balun to
+       160 pH.
      - row conversion_gain at slow_hot (CI, extracted)
    * - R37
      - The 40-sample offset spread moved from 6.95 to 8.07 mV rms on the

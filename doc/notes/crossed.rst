@@ -284,9 +284,9 @@ by cutting the lower pair's current (vbm is held, so the larger resistor
 carries less current and the quad keeps 0.17 V instead of 0.12 V) and then
 misses the gain by 1.07 dB. The two crossings pull the same gain the opposite
 way, so with these knobs the compression row at the crossings is out of
-reach. The design stays as drawn, and the three compression misses are
-listed as unmet in ``signoff/pending`` with these figures. The locked corners
-are unchanged.
+reach. The design stayed as drawn, and the three compression misses were
+listed as unmet in ``signoff/pending`` with these figures until the redrawn
+cores below met them.
 
 Run on the redrawn cores
 ------------------------
@@ -313,11 +313,39 @@ receiver DSB NF, estimate (dB)  5.54     7.55     4.02     5.55     8.21     5.8
 =============================== ======== ======== ======== ======== ======== ======== ======== ========
 
 The compression misses above belong to the earlier cores. With the routes,
-the retuned mixer, the 80 and 88 pH interstage tanks and the lower stage-1
-gain of the drawable transformer, the worst crossing compresses 0.77 dB.
-The gain moved the other way: the least-gain crossing, slow HBTs with fast
-passives at 1.62 V and 85 C, gives 11.56 dB against the 12 dB limit, 1.1 dB
-under the least locked corner (slow_hot, 12.66 dB). It stands in
-``signoff/pending``. No attempt on it has been made yet. The band work on
-the mixer chain, which must raise the gain at slow_hot towards 88 GHz, is
-the first place to take it up.
+the retuned mixer, the single interstage tanks of 80 and 88 pH and the lower
+stage-1 gain of the drawable transformer, the worst crossing compressed
+0.77 dB. The gain moved the other way: the least-gain crossing, slow HBTs
+with fast passives at 1.62 V and 85 C, gave 11.56 dB against the 12 dB
+limit, 1.1 dB under the least locked corner (slow_hot, 12.66 dB).
+
+Run on the coupled interstages
+------------------------------
+
+The same five benches at the eight crossings, ``make crossed`` (``signoff sim
+records/crossed.toml lna rx rx_nf kick rx_full -j 2``) in the work tree at
+b5bb6cf, where each LNA interstage is two tanks coupled by a 55 fF MIM and
+the coils and the RF balun are retuned for the band (``doc/notes/band.rst``).
+Columns follow the order of the first table.
+
+=============================== ======== ======== ======== ======== ======== ======== ======== ========
+figure                          s_c_hv   s_h_hv   f_c_lv   f_h_lv   hs_h_lv  hs_c_hv  hf_c_hv  hf_h_lv
+=============================== ======== ======== ======== ======== ======== ======== ======== ========
+conversion gain (dB)            15.73    14.38    17.33    17.17    12.34    13.52    18.90    18.57
+S11, 78 to 88 GHz (dB)          -16.60   -16.21   -19.69   -19.94   -15.60   -17.28   -18.04   -19.16
+LNA noise figure (dB)           5.03     6.81     3.50     4.87     7.04     5.08     3.44     4.83
+LNA mu, 1 to 200 GHz            1.017    1.020    1.010    1.012    1.012    1.010    1.016    1.020
+largest VCE at 1.98 V (V)       1.247    1.136    1.222    1.192    1.123    1.227    1.240    1.204
+compression at -25 dBm (dB)     0.46     0.31     0.60     0.41     0.28     0.39     0.63     0.91
+least quad VCE at -25 dBm (V)   0.479    0.391    0.314    0.232    0.357    0.580    0.375    0.155
+ring-down after a kick (dB)     -83.5    -82.2    -81.3    -79.1    -78.3    -82.5    -76.7    -78.3
+supply power (mW)               78.9     82.5     61.6     68.7     63.9     79.1     81.9     70.1
+receiver DSB NF, estimate (dB)  5.35     7.24     3.78     5.20     7.71     5.58     3.65     5.07
+=============================== ======== ======== ======== ======== ======== ======== ======== ========
+
+Every row holds at every crossing. The least gain, at hbt_slow_rc_fast_hot_lv,
+is 12.34 dB, above the 11.56 dB of the single tanks, so no crossed row stands
+in ``signoff/pending``. The worst compression is 0.91 dB at
+hbt_fast_rc_slow_hot_lv, which pairs high gain with the least quad VCE
+(0.155 V), 0.09 dB under its limit. The conversion gain spans 12.34
+to 18.90 dB, against 14.28 to 17.14 dB at the locked corners.

@@ -2,18 +2,20 @@ LNA design notes
 ================
 
 The LNA has three cascode stages. Stage 1 is the transformer-feedback input
-stage of ``doc/lna_stage1.rst``. Each interstage node is one tank: the stage
-collector, a 0.4 pF MIM DC block and the next base, tuned by the load coil
-and the base feed coil in parallel. Stage 2 (Nx = 6) has shunt feedback from
-its collector to its base, a 210 ohm rppd in series with a 0.52 pF DC
-block, and a 12 pH emitter coil. Its low input resistance is the main load
-of the stage-1 tank, which sets the gain spread over corners (see below).
-Stage 3 (Nx = 12) returns its emitter through a 150 pH coil, which holds its
-gain near 0 dB, and drives the 50 ohm balun through a 0.5 pF DC block. The
-three tanks carry only light 2.5 kohm rppd damping. Every load coil returns
-to its own node (vl1 to vl3), decoupled by 1 pF and fed from VCC through an
-8 ohm rsil as wide as its contact bars need. Stage 3 returns its emitter
-through a 4.2 ohm rsil under the coil, which sets its current with the bias.
+stage of ``doc/lna_stage1.rst``. Each interstage is two tanks coupled by a
+55 fF series MIM that is also the DC block: the stage collector, tuned by
+its load coil, and the next base, tuned by its base feed coil. The coupled
+pair passes 78 to 88 GHz while process moves both resonances
+(``doc/notes/band.rst``). Stage 2 (Nx = 6) has shunt feedback from its
+collector to its base, a 285 ohm rppd in series with a 0.52 pF DC block, and
+a 34.5 pH emitter coil. Its low input resistance is the main load of the
+stage-1 collector, which sets the gain spread over corners (see below).
+Stage 3 (Nx = 12) returns its emitter through a 160 pH coil and drives the
+50 ohm balun through a 0.5 pF DC block. The three collector tanks carry only
+light 2.5 kohm rppd damping. Every load coil returns to its own node (vl1 to
+vl3), decoupled by 1 pF and fed from VCC through an 8 ohm rsil as wide as
+its contact bars need. Stage 3 returns its emitter through a 4.2 ohm rsil
+under the coil, which sets its current with the bias.
 
 The core is drawn in ``layout/lna_core.py`` (230.4 x 92.8 um). The three
 cascode pairs stand in one row along the edge where the coils attach, so every
@@ -25,34 +27,38 @@ paths with their via counts and the layout failures. The coils in
 Results
 -------
 
-The lna testbench on the extracted core, from
-``signoff sim signoff/lna_core.toml lna --corner CORNER``
-and the closing ``signoff run signoff/lna_core.toml --only drc,lvs,pex,spec``.
+The lna testbench on the extracted core with its pin routes, from
+``signoff run signoff/receiver.toml`` in the clean-clone CI run at b5bb6cf.
 
 =========== ========== ========= ========= ========== ======== =========
 Corner      S11 78-88  S11 75-92 S21 82    NF 82      mu min   stage-1
             GHz (dB)   GHz (dB)  GHz (dB)  GHz (dB)   1-200    current
 =========== ========== ========= ========= ========== ======== =========
-tt          -12.4      -10.1     19.6      4.87       1.013    4.68 mA
-slow_cold   -12.3      -10.4     19.4      5.12       1.014    4.44 mA
-slow_hot    -12.0      -10.3     16.6      7.05       1.018    4.41 mA
-fast_cold   -12.9      -10.5     20.4      3.46       1.009    4.92 mA
-fast_hot    -12.6      -10.1     19.2      4.77       1.011    5.03 mA
+tt          -18.5      -13.9     17.2      4.90       1.014    4.43 mA
+slow_cold   -16.0      -14.0     18.1      5.11       1.017    4.23 mA
+slow_hot    -15.7      -14.3     16.9      7.01       1.020    4.23 mA
+fast_cold   -18.4      -15.6     16.9      3.48       1.010    4.58 mA
+fast_hot    -20.9      -17.0     16.2      4.83       1.012    4.73 mA
 =========== ========== ========= ========= ========== ======== =========
 
 The least mu is at 1 GHz in every corner, where the input and output DC
-blocks make the network nearly passive. The drawn core has 308 fF of
+blocks make the network nearly passive. The drawn core has 430 fF of
 extracted wiring capacitance.
 
-At fast_cold a transient with a 50 ohm source and load (scratch copy of the
-same testbench, extracted core) gives 20.1 dB of small-signal gain, 0.16 dB
-of compression at -25 dBm in (-5.1 dBm out), 0.44 dB at -22 dBm and 1.4 dB
-at -19 dBm, an output P1dB near -1 dBm.
+The coils are tuned for the receiver's gain at the band edges, and the mixer
+chain and the LNA-to-balun interface lose gain towards 88 GHz, so S21 rises
+across the band at every corner, from 14.9 to 16.2 dB at 78 GHz to 18.0 to
+21.8 dB at 88 GHz. Its peak lies above the band: 18.4 dB at 86.5 GHz at
+slow_hot, 26.1 dB at 93 GHz at tt and 36.5 dB at 97.5 GHz at fast_cold,
+where the two coupled tanks and the stage gains line up. mu is checked from
+1 to 200 GHz, across the peak, and stays at 1.0097 or more at every corner
+and at the eight crossings (``make crossed``). The kick bench rings down by
+at least 77.5 dB at every corner.
 
 On the schematic core, which has no wiring capacitance once the layout
-exists, the same coils are detuned. A scratch copy of the testbench with the
-schematic core in place of the extracted one gives S11 of -10.9 dB at tt and
--10.0 dB at fast_cold, S21 of 13.0 dB at tt and NF of 8.3 dB at slow_hot. The
+exists, the same coils are detuned. The schematic run (``make schematic``,
+same commit) gives S11 of -13.7 dB at tt and -11.2 dB at fast_cold, S21 of
+11.6 dB at tt and 9.7 dB at slow_hot, and NF of 7.66 dB at slow_hot. The
 receiver configuration must therefore simulate ``lna_core`` from its layout,
 as it does for the other cores.
 

@@ -8,7 +8,11 @@ its strips run upright, the lower device's base on the left and the upper
 device's collector on the right, and every strip ends just above the bottom
 edge. The base, emitter and collector pins therefore sit right under their
 strips, and each series capacitor sits between the collector it takes and
-the base it feeds. A TopMetal1 supply strap crosses the core at 24 to 29 um,
+the base it feeds. The interstage couplers xk12 and xk23 (6 um) sit at the
+right of 16.3 um slots, so the collector's TopMetal1 reaches across the slot
+to the top plate, the wiring around them keeps its place, and the Metal5
+link from xk23's bottom plate to the stage-3 base starts at least 1 um
+inside that plate. A TopMetal1 supply strap crosses the core at 24 to 29 um,
 the decoupling capacitors of the coil cold ends sit above it in row 2, the
 stage-2 and stage-3 cascode decoupling above those in row 3, and the bias
 tracks run along the top edge.
@@ -192,8 +196,9 @@ Results
 -------
 
 The lna testbench on the extracted core with the new routes,
-``signoff sim signoff/lna_core.toml lna --corner CORNER``, with
-``circuits/lna.sp`` as it stands:
+``signoff sim signoff/lna_core.toml lna --corner CORNER``, with the single
+interstage tanks of that time (``doc/notes/lna.rst`` gives the present
+figures):
 
 =========== ========== ========== ========= ======== ======== ====================
 Corner      S11 78-88  S11 75-92  S21 82    NF 82    mu min   Stage currents

@@ -172,7 +172,7 @@ def plot_conversion_gain(sweep_path, out, stamp):
             raise MeasureError(f"{sweep_path}: no rows for {corner}")
         f_rf, cg_db = np.array(sorted(sweep[corner])).T
         axes.plot(f_rf, cg_db, color=COLOURS[corner], marker="o", label=corner)
-    axes.axhline(12, color="tab:red", linestyle="--", linewidth=1, label="limit 12 dB at 82 GHz")
+    axes.axhline(12, color="tab:red", linestyle="--", linewidth=1, label="limit 12 dB, 78 to 88 GHz")
     axes.set(xlabel="RF frequency (GHz), LO 1 GHz below", ylabel="conversion gain (dB)",
              title="Conversion gain, RF -40 dBm, IF 1 GHz into 100 ohm")
     source = f"{Path(sweep_path).name}: {comments[0] if comments else 'no comment line'}; plotted at commit {git_commit()}"
