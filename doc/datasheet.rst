@@ -116,6 +116,11 @@ IF load                            100 ohm differential (2 x 50 ohm to ground th
 reference current                  2.1 mA into iref, from a source that needs at least
                                    0.3 V under vcc (row iref_headroom)
 supply feed                        testbenches feed vcc through 0.5 nH and 0.2 ohm
+ground                             every testbench joins the cores' gnd pins, the pad
+                                   and the RF, LO and IF returns in one node with no
+                                   impedance. With ground inductance shared between the
+                                   pad and the LNA core, mu falls under 1 between about
+                                   85 and 100 GHz.
 ================================== =====================================================
 
 Every row is simulated at five corners. The HBT, resistor and MIM corners

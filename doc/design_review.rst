@@ -394,3 +394,10 @@ to R37 were met while the cores were redrawn and the receiver retuned, and
      - medium
      - Quad emitter resistors from 112 to 133 ohm (37 mV at balance).
      - rows offset_sigma (mixer core) and offset_yield (CI, extracted)
+   * - R38
+     - Every bench joins all grounds in one ideal node. With the LNA's
+       grounds behind 0.1 ohm and 2 pH, mu falls to 0.14 at 97 GHz
+       (fast_cold).
+     - high
+     - Stated in the datasheet's operating conditions; no fix yet.
+     - scratch lna bench copies

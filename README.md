@@ -41,7 +41,8 @@ frequency-dependent element, so Q is 15 at 80 GHz and no bias current depends
 on coil loss. The cores' supply, ground and emitter returns run on TopMetal1
 and TopMetal2 straps within the kit's current limits, and every route from a
 device to a core pin reaches the benches as a series R and L taken from the
-GDS. Every bench feeds VCC through a 0.5 nH, 0.2 ohm bond wire.
+GDS. Every bench feeds VCC through a 0.5 nH, 0.2 ohm bond wire and joins
+every ground in one node with no impedance.
 
 ## Results
 
